@@ -16,6 +16,7 @@
 .param tenda = {tclk + (nclk-1)*per - 0.5n}
 .param tendb = {tclk + nclk*per - 0.5n}
 .param tfinal = {tendb + 2u}
+.param tstop  = {tfinal + per/4}
 
 vsrcp   srcp    0  PWL(0 0.9 {tin1} 0.9 {tin1+0.5n} {0.9-fs} {tin2} {0.9-fs} {tin2+0.5n} {0.9+fs})
 vsrcn   srcn    0  PWL(0 0.9 {tin1} 0.9 {tin1+0.5n} {0.9+fs} {tin2} {0.9+fs} {tin2+0.5n} {0.9-fs})
@@ -30,12 +31,13 @@ vsrcn   srcn    0  PWL(0 0.9 {tin1} 0.9 {tin1+0.5n} {0.9+fs} {tin2} {0.9+fs} {ti
 .csparam tenda  = {tenda}
 .csparam tendb  = {tendb}
 .csparam tfinal = {tfinal}
+.csparam tstop  = {tstop}
 .save v(voutp) v(voutn) v(ready) v(vdd) v(stress)
 
 .csparam tmax = {per/100}
 
 .control
-tran 0.2n $&tfinal 0 $&tmax
+tran 0.2n $&tstop 0 $&tmax
 let vdiff = v(voutp) - v(voutn)
 let switch_vgs_v = vecmax(v(stress))
 echo "switch_vgs_v = $&switch_vgs_v"

@@ -47,13 +47,14 @@ xsmpb   vinp vinn toppb topnb outpb outnb vcm 0 vdd 0 vdd
 +       vdd 0 0 vdd vdd 0  sampler
 xotab   inpb innb outpb outnb foldpb foldnb vcm vbn vbnc vbp vbpc vbcm
 +       0 vdd vdd 0 vdd 0  ota
-xdacb   codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 0 vbdac foldpb foldnb vdd 0  trimdac
+xdacb   codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 halfb vbdac foldpb foldnb vdd 0  trimdac
 vcodeb0 codeb0  0        0
 vcodeb1 codeb1  0        0
 vcodeb2 codeb2  0        0
 vcodeb3 codeb3  0        0
 vcodeb4 codeb4  0        0
 vcodeb5 codeb5  0        {vdd}
+vhalfb  halfb   0        {vdd}
 xcmpb   outpb outnb 0 signb vdd 0  comparator
 xclpb   outpb   0        sky130_fd_pr__cap_mim_m3_1  w=22.4  l=22.4
 xclnb   outnb   0        sky130_fd_pr__cap_mim_m3_1  w=22.4  l=22.4

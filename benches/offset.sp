@@ -1,18 +1,31 @@
 * offset.sp: held offset at the middle code, then after the trim search
+* ==========================================================================
+* offset.sp                Held offset before and after trim
+* ==========================================================================
 *
 * Both inputs sit at VCM. The untrimmed figure is read in reset, where the
-* hold runs normally with the middle code; the trimmed one two cycles after
-* ready. The hold's gain is near one, so the held output is the offset.
+* hold runs normally at the middle of the code range (31.5 codes); the
+* trimmed one two cycles after ready. The hold's gain is near one, so the
+* held output is the offset.
 
 .param per   = {200n*fast + 1u*(1-fast)}
 .param tramp = 1u
 .param tclk  = 100n
-.param kuntrim = 12
+.param kuntrim = 8
 .param trst  = {tclk + (kuntrim+1)*per + 0.37*per}
-.param nclk  = 58
+.param nclk  = 54
 
-vsrcp   srcp    0  0.9
-vsrcn   srcn    0  0.9
+* ---- Inputs ---------------------------------------------------------------
+* With tone = 1 a 1.0 Vpp differential sine runs through the whole trim
+* search and is cut at its 37th zero crossing, after the last decision, so
+* the trimmed offset is again read with both inputs at VCM.
+.param tone  = 0
+.param fs    = 0.25
+.param tcut  = {tclk + 51*per}
+.param fin   = {37/(2*(tcut - tclk))}
+
+bsrcp   srcp    0  V = 0.9 + tone*fs*sin(2*pi*fin*(time - {tclk}))*u(time - {tclk})*u({tcut} - time)
+bsrcn   srcn    0  V = 0.9 - tone*fs*sin(2*pi*fin*(time - {tclk}))*u(time - {tclk})*u({tcut} - time)
 
 .include harness.sp
 

@@ -27,13 +27,14 @@ vsrcn   srcn    0  PWL(0 0.9 {tin1} 0.9 {tin1+0.5n} {0.9+fs} {tin2} {0.9+fs} {ti
 .csparam tenda  = {tclk + (nclk-1)*per - 0.5n}
 .csparam tendb  = {tclk + nclk*per - 0.5n}
 .csparam tfinal = {tclk + nclk*per + 2u}
+.csparam tstop  = {tclk + nclk*per + 2u + per/4}
 .save v(voutp) v(voutn) v(vinp) v(vinn) v(vcm) v(vdd) i(vsup)
 +     v(stress)
 
 .csparam tmax = {per/100}
 
 .control
-tran 0.2n $&tfinal 0 $&tmax
+tran 0.2n $&tstop 0 $&tmax
 
 * settling against the held value
 let vdiff = v(voutp) - v(voutn)

@@ -27,7 +27,7 @@ vsrcn   srcn    0  SIN(0.9 {amp} {fin} 0 0 180)
 .csparam tclk   = {tclk}
 .csparam warmup = {warmup}
 .csparam points = {points}
-.csparam tstop  = {tclk + nclk*per}
+.csparam tstop  = {tclk + nclk*per + per/4}
 .save v(voutp) v(voutn)
 
 .control

@@ -53,13 +53,16 @@ module trim_sar #(
   // latch has held it for a whole clock, so it needs no synchronizer.
   assign kept = sign ? (code & ~trial_bit) : code;
 
+  // In reset the hold runs at the middle of the offset-binary range, code
+  // 32 with the half element on (31.5 codes), so the untrimmed offset read
+  // there carries no half-step bias.
   always_ff @(posedge clk or negedge run_n) begin
     if (!run_n) begin
       state     <= START;
       trial_bit <= 6'b100000;
       count     <= '0;
       code      <= 6'b100000;
-      half      <= 1'b0;
+      half      <= 1'b1;
       trim      <= 1'b0;
       zero      <= 1'b0;
       strobe    <= 1'b0;
@@ -120,7 +123,7 @@ module trim_sar #(
           state     <= START;
           trial_bit <= 6'b100000;
           code      <= 6'b100000;
-          half      <= 1'b0;
+          half      <= 1'b1;
           trim      <= 1'b0;
           zero      <= 1'b0;
           strobe    <= 1'b0;
