@@ -2,8 +2,8 @@
 * overhold.sp              Overhold track-and-hold, top level
 * ==========================================================================
 *
-* Each net between blocks carries an estimated wire load; the drawn core's
-* nets lose theirs once its extracted netlist is used.
+* Each net between blocks carries an estimated load for the routing between
+* the blocks. Wiring inside the drawn core comes from its extracted netlist.
 
 .include sampler.sp
 .include trim_logic.sp

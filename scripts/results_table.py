@@ -36,8 +36,9 @@ def read_table(path):
 def render(tables, run_name):
     """Markdown for the README: one sentence naming the run, then the table."""
     out = [BEGIN, "",
-           f"The table below was generated from {run_name}. Every figure comes from the schematic "
-           "(no extracted layout yet), and a blank figure is a row whose bench is not built yet.", "",
+           f"The table below was generated from {run_name}. Its status column says whether each "
+           "figure comes from the schematic or from the extracted layout of the drawn core, and a "
+           "blank figure is a row whose bench is not built yet.", "",
            "| " + " | ".join(COLUMNS) + " |",
            "|" + "---|" * len(COLUMNS)]
     for path in tables:
