@@ -2,11 +2,15 @@
 # Makefile                 Build, simulate and sign off Overhold
 # ==========================================================================
 
-RANGE   ?= fast
-CORNER  ?= tt
-CORNERS := tt ss_hot ss_cold ff_cold
-VENV    := build/venv
-PYTHON  := $(VENV)/bin/python
+RANGE      ?= fast
+CORNER     ?= tt
+SAMPLES    ?=
+CORNERS    := tt ss_hot ss_cold ff_cold
+CROSSINGS  := ss_cold,ff_hot_low,ss_hot_low_rc,ff_cold_rc
+SKEWED     := sf_typical,fs_typical
+VENV       := build/venv
+PYTHON     := $(VENV)/bin/python
+PYTHON_EXE ?= /opt/eda/bin/python
 
 # The SFDR script that signoff runs takes python3 from the environment.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -19,13 +23,17 @@ else
   $(error RANGE must be fast or slow, not '$(RANGE)')
 endif
 
-ifeq ($(filter $(CORNER),$(CORNERS)),)
-  $(error CORNER must be one of $(CORNERS), not '$(CORNER)')
+# ff_cold_rc is the fifth locked corner, taken only by the switch stress row.
+ifeq ($(filter $(CORNER),$(CORNERS) ff_cold_rc),)
+  $(error CORNER must be one of $(CORNERS) ff_cold_rc, not '$(CORNER)')
 endif
 
-SIM = signoff sim signoff/overhold.toml
+SIM     = signoff sim signoff/overhold.toml
+SIM_OTA = signoff sim signoff/ota.toml
+GDS     = build/layout/ota.gds
+MC_RUN  = build/mc/$(CORNER)_$(RANGE)$(if $(SAMPLES),_$(SAMPLES))
 
-.PHONY: all build venv sim corners mc test layout drc lvs pex trim-bench sta model-check datasheet clean
+.PHONY: all build venv sim corners crossings mc test layout layout-plot drc lvs pex trim-bench sta model-check datasheet clean
 
 all: build
 
@@ -58,12 +66,26 @@ corners: build venv
 	  done; \
 	done
 
+# SAMPLES empty keeps the row's own count, as CI runs it.
 mc: build venv
-	$(SIM) offset --corner $(CORNER) --at fast=$(FAST)
+	$(SIM) offset --corner $(CORNER) --at fast=$(FAST) \
+	  $(if $(SAMPLES),--samples $(SAMPLES)) --out $(MC_RUN)
+	$(PYTHON) scripts/mc_summary.py $(MC_RUN) signoff/overhold.limits.toml signoff/overhold.toml
+
+# Each block's shortest bench once at the crossings of the specification's
+# ranges, outside CI; the corners are in benches/crossings.toml.
+crossings: build venv layout
+	signoff sim benches/crossings.toml loop cmfb startup settling trimdac \
+	  bootstrap_block clockgen_block comparator_block trim_logic_block \
+	  --corner $(CROSSINGS) \
+	  --at fast=$(FAST) --samples 0 -j 8 --out build/crossings/$(RANGE)
+	signoff sim benches/crossings.toml comparator_block trimdac offset \
+	  --corner $(SKEWED) --at fast=$(FAST) --samples 0 -j 8 \
+	  --out build/crossings/$(RANGE)_skew
 
 # ---- Tests and sign-off -----------------------------------------------------
 
-test: build venv
+test: build venv layout
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/ota.toml
 	signoff run signoff/overhold.toml
@@ -71,9 +93,33 @@ test: build venv
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
+# ---- Drawn core ---------------------------------------------------------------
+
+layout: $(GDS)
+
+$(GDS): layout/ota.py circuits/ota.sp circuits/cmfb.sp
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/ota.py $@
+
+# The committed picture of the cell, redrawn by hand when the cell changes.
+layout-plot: layout
+	$(PYTHON_EXE) scripts/layout_png.py $(GDS) doc/ota_layout.png
+
+drc: layout
+	signoff run signoff/ota.toml --only drc
+
+lvs: layout
+	signoff run signoff/ota.toml --only lvs
+
+# Extraction, then the core's own benches on the extracted netlist.
+pex: layout build venv
+	signoff extract signoff/ota.toml ota
+	$(SIM_OTA) ota_loop --corner $(CORNER) --at fast=$(FAST) --samples 0 --out build/pex/ota_loop
+	$(SIM) settling cmfb loop offset_mid --corner $(CORNER) --at fast=$(FAST) --samples 0 --out build/pex/hold
+
 # ---- Parts not built yet ----------------------------------------------------
 
-layout drc lvs pex trim-bench sta model-check datasheet:
+trim-bench sta model-check datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 
