@@ -36,7 +36,7 @@ iflip     0             flip_out      pwl(0 0 540n 0 541n 100u 580n 100u 581n 0)
 * ---- Top-plate switch ----------------------------------------------------
 * The current source moves the open top plate 0.1 V up, then 0.1 V down,
 * before the next closing edges, and then carries the test current.
-xtop      vcm           top_out       phi phi_b vdd 0  bootstrap  w=4
+xtop      vcm           top_out       phi phi_b vdd 0  bootstrap  w=4  capscale=0.5
 xcstop    top_out       0             sky130_fd_pr__cap_mim_m3_1  w=29.85  l=29.85
 itop      0             top_out       pwl(0 0 250n 0 250.5n 18u 260n 18u 260.5n 0 450n 0 450.5n -18u 460n -18u 460.5n 0 540n 0 541n 10u 580n 10u 581n 0)
 
@@ -62,6 +62,10 @@ xgate     phi  phi_d3  0 0 vdd vdd  phi_late  sky130_fd_sc_hd__and2_1
 xlateb    phi_late  0 0 vdd vdd  phi_late_b   sky130_fd_sc_hd__inv_2
 xlate     short_p       short_n       phi_late phi_late_b vdd 0  bootstrap  w=4
 
+* ---- Boost plate probe ---------------------------------------------------
+.include measure/plate_probe.sp
+xdip      dip  vdd  xinput.top  xflip.top  xtop.top  xzero.top  xlate.top  plate_probe
+
 * ---- Open nodes at the start --------------------------------------------
 .ic v(short_p)=1.6 v(short_n)=0.2 v(input_out)=0.65 v(flip_out)=0.65 v(top_out)=0.9 v(zero_n)=0.9
 
@@ -73,6 +77,7 @@ save v(flip_in) v(flip_out) v(xflip.gate)
 save v(top_out) v(xtop.gate)
 save v(zero_p) v(zero_n) v(xzero.gate)
 save v(short_p) v(short_n) v(xlate.gate)
+save v(dip)
 tran 0.1n 850n
 let half = v(vdd)[0]/2
 
@@ -129,7 +134,10 @@ meas tran short_end when v(phi)=$&half fall=1 > /dev/null
 meas tran late_end when v(phi_late)=$&half fall=1 > /dev/null
 let zero_release_ns = (late_end - short_end)*1e9
 
-print ron_input_ohm ron_flip_ohm ron_top_ohm ron_zero_ohm boost_v switch_vgs_v
+* top plates below vdd, every switch, whole run
+let top_dip_v = vecmax(v(dip))
+
+print ron_input_ohm ron_flip_ohm ron_top_ohm ron_zero_ohm boost_v switch_vgs_v top_dip_v
 print gate_off_ns zero_meet_ns zero_delay_ns zero_release_ns
 .endc
 

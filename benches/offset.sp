@@ -24,8 +24,8 @@
 .param tcut  = {tclk + 51*per}
 .param fin   = {37/(2*(tcut - tclk))}
 
-bsrcp   srcp    0  V = 0.9 + tone*fs*sin(2*pi*fin*(time - {tclk}))*u(time - {tclk})*u({tcut} - time)
-bsrcn   srcn    0  V = 0.9 - tone*fs*sin(2*pi*fin*(time - {tclk}))*u(time - {tclk})*u({tcut} - time)
+bsrcp   srcp    0  V = 0.9 + {tone}*{fs}*sin(2*pi*{fin}*(time - {tclk}))*u(time - {tclk})*u({tcut} - time)
+bsrcn   srcn    0  V = 0.9 - {tone}*{fs}*sin(2*pi*{fin}*(time - {tclk}))*u(time - {tclk})*u({tcut} - time)
 
 .include harness.sp
 

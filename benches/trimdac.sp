@@ -1,4 +1,4 @@
-* trimdac.sp: trim range and step at the hold input
+* trimdac.sp: trim range, step, half step and major carry at the hold input
 *
 * The static hold-phase copy has unity DC feedback through its bench paths,
 * so its differential output is the OTA's input offset. Codes 0 and 63 give
@@ -6,6 +6,8 @@
 * to the hold input, where the clocked hold adds offset over beta. The bench
 * path to the CMFB control node settles where the switched-capacitor CMFB
 * would, so the output common mode at codes 0 and 63 is printed as well.
+* Codes 31, 32 and 33 and the half element at code 32 give the half-step
+* and major-carry ratios, which need no feedback factor.
 
 .param per  = {200n*fast + 1u*(1-fast)}
 .param tclk = 100n
@@ -18,52 +20,81 @@ vlinkp  toppb   innb     0
 vlinkn  topnb   inpb     0
 
 * ---- Drive for beta ---------------------------------------------------------
-* AC currents into the outputs, with no DC and so no part in the transient.
-* Coupling capacitors of 1 F here held the outputs through the transient
-* and made it crawl at ss_hot in the fast range.
+* AC currents into the outputs, with no DC, so the operating points are
+* those of the hold alone.
 idrvp   0       outpb    DC 0 AC 1u
 idrvn   0       outnb    DC 0 AC 1u 180
 
-.csparam tsettle = {tclk + nclk*per - 0.5n}
 .csparam vsupply = {vdd}
-.save v(xa.xsmp.xflpp.gate) v(xa.xsmp.xflpn.gate) v(outpb) v(outnb) v(toppb) v(topnb) v(vcm)
-
-.csparam tmax = {per/100}
+.save v(outpb) v(outnb) v(toppb) v(topnb) v(vcm)
 
 .control
-* ---- Boosted flip gates from the clocked copy -----------------------------
-tran 0.2n $&tsettle 0 $&tmax
-meas tran gatep_a find v(xa.xsmp.xflpp.gate) at=$&tsettle
-meas tran gaten_a find v(xa.xsmp.xflpn.gate) at=$&tsettle
-alter vgatep = gatep_a
-alter vgaten = gaten_a
+* Copy b's flip gates stay at the bench's 2.5 V. Every figure here is DC or
+* taken at 1 MHz, and setting the gates from a transient of the clocked copy
+* changed none in the sixth digit while it took 60 % of the run time.
 
 * ---- Feedback factor ------------------------------------------------------
 ac lin 1 1meg 1meg
 let beta = mag((v(toppb) - v(topnb))/(v(outpb) - v(outnb)))
 
-* ---- Code 0 and code 63 ---------------------------------------------------
-alter vcodeb5 = 0
+* ---- Code 32, half element on and off ------------------------------------
 op
-let out_low = v(outpb) - v(outnb)
-let cm_low = (v(outpb) + v(outnb))/2 - v(vcm)
+let vout = v(outpb) - v(outnb)
+alter vhalfb = 0
+op
+let vout = v(outpb) - v(outnb)
+alter vhalfb = vsupply
+
+* ---- Codes 33 and 31 ------------------------------------------------------
 alter vcodeb0 = vsupply
+op
+let vout = v(outpb) - v(outnb)
 alter vcodeb1 = vsupply
 alter vcodeb2 = vsupply
 alter vcodeb3 = vsupply
 alter vcodeb4 = vsupply
+alter vcodeb5 = 0
+op
+let vout = v(outpb) - v(outnb)
+
+* ---- Codes 63 and 0 -------------------------------------------------------
 alter vcodeb5 = vsupply
 op
-let out_high = v(outpb) - v(outnb)
+let vout = v(outpb) - v(outnb)
 let cm_high = (v(outpb) + v(outnb))/2 - v(vcm)
-let span = (op2.out_high - op1.out_low)/ac1.beta
+alter vcodeb0 = 0
+alter vcodeb1 = 0
+alter vcodeb2 = 0
+alter vcodeb3 = 0
+alter vcodeb4 = 0
+alter vcodeb5 = 0
+op
+let vout = v(outpb) - v(outnb)
+let cm_low = (v(outpb) + v(outnb))/2 - v(vcm)
+
+* ---- Half step and major carry --------------------------------------------
+let out_half = op1.vout
+let out_whole = op2.vout
+let out_next = op3.vout
+let out_below = op4.vout
+let out_high = op5.vout
+let out_low = op6.vout
+.endc
+
+.include measure/trim_ratio.sp
+
+.control
+* ---- Range, step and common mode ------------------------------------------
+let span = (out_high - out_low)/ac1.beta
 let trim_range_mv = 1000*span/2
 let trim_step_mv = 1000*span/63
 echo "trim_range_mv = $&trim_range_mv"
 echo "trim_step_mv = $&trim_step_mv"
-let cm_code_mv = 1000*op1.cm_low
+let cm_code_mv = 1000*cm_low
 echo "cm_code_mv = $&cm_code_mv"
-let cm_code_mv = 1000*op2.cm_high
+let cm_code_mv = 1000*op5.cm_high
 echo "cm_code_mv = $&cm_code_mv"
+echo "half_ratio = $&half_ratio"
+echo "carry_error = $&carry_error"
 .endc
 .end

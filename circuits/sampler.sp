@@ -23,8 +23,11 @@ xinp   vinp  botp  sample  sample_b  vdd vss  bootstrap  w=20   $ 100 ohm at ss_
 xinn   vinn  botn  sample  sample_b  vdd vss  bootstrap  w=20
 
 * ---- Top-plate switches ---------------------------------------------------
-xtopp  vcm   topp  phi1e   phi1e_b   vdd vss  bootstrap  w=4
-xtopn  vcm   topn  phi1e   phi1e_b   vdd vss  bootstrap  w=4
+* The boost is referred to VCM, but a bottom-plate step at the start of
+* track pulls the top plate below VCM. The half-size boost capacitor holds
+* the gate to 1.63 V over topn after a -FS sample at ff_cold_rc.
+xtopp  vcm   topp  phi1e   phi1e_b   vdd vss  bootstrap  w=4  capscale=0.5
+xtopn  vcm   topn  phi1e   phi1e_b   vdd vss  bootstrap  w=4  capscale=0.5
 
 * ---- Flip switches --------------------------------------------------------
 xflpp  outp  botp  flip    flip_b    vdd vss  bootstrap  w=20   $ 150 ohm at ss_cold

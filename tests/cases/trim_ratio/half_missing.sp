@@ -1,0 +1,10 @@
+* half_missing.sp: no output with the half element off
+.control
+let out_low   = -0.032
+let out_below = -0.001
+let out_half  = 0
+let out_next  = 0.001
+let out_high  = 0.031
+.endc
+.include trim_ratio_body.sp
+.end
