@@ -72,16 +72,17 @@ mc: build venv
 	  $(if $(SAMPLES),--samples $(SAMPLES)) --out $(MC_RUN)
 	$(PYTHON) scripts/mc_summary.py $(MC_RUN) signoff/overhold.limits.toml signoff/overhold.toml
 
-# Each block's shortest bench once at the crossings of the specification's
-# ranges, outside CI; the corners are in benches/crossings.toml.
+# Each block's shortest bench at the crossings of the specification's
+# ranges, outside CI, in the ranges that its rows name; the corners are in
+# benches/crossings.toml. Both runs go ahead and a miss in either fails.
 crossings: build venv layout
+	status=0; \
 	signoff sim benches/crossings.toml loop cmfb startup settling trimdac \
 	  bootstrap_block clockgen_block comparator_block trim_logic_block \
-	  --corner $(CROSSINGS) \
-	  --at fast=$(FAST) --samples 0 -j 8 --out build/crossings/$(RANGE)
+	  --corner $(CROSSINGS) --samples 0 --out build/crossings/main || status=1; \
 	signoff sim benches/crossings.toml comparator_block trimdac offset \
-	  --corner $(SKEWED) --at fast=$(FAST) --samples 0 -j 8 \
-	  --out build/crossings/$(RANGE)_skew
+	  --corner $(SKEWED) --samples 0 --out build/crossings/skewed || status=1; \
+	exit $$status
 
 # ---- Tests and sign-off -----------------------------------------------------
 
@@ -114,8 +115,8 @@ lvs: layout
 # Extraction, then the core's own benches on the extracted netlist.
 pex: layout build venv
 	signoff extract signoff/ota.toml ota
-	$(SIM_OTA) ota_loop --corner $(CORNER) --at fast=$(FAST) --samples 0 --out build/pex/ota_loop
-	$(SIM) settling cmfb loop offset_mid --corner $(CORNER) --at fast=$(FAST) --samples 0 --out build/pex/hold
+	$(SIM_OTA) ota_loop --corner $(CORNER) --samples 0 --out build/pex/ota_loop
+	$(SIM) settling cmfb loop offset_mid --corner $(CORNER) --samples 0 --out build/pex/hold
 
 # ---- Parts not built yet ----------------------------------------------------
 

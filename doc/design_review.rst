@@ -65,8 +65,10 @@ whether that coverage exists and runs in CI today or is still to come.
      - Input switches that keep sampling in trim let a full-scale input
        disturb each decision.
      - clockgen holds sample low through trim.
-     - Still to come: an offset case with a full-scale tone through the
-       search.
+     - Runs in CI: the offset_tone row, the offset bench with a 1.0 Vpp
+       differential sine through the whole search, cut at a zero crossing
+       after the last decision, trimmed offset within 1 mV at every corner
+       in the fast range.
    * - R6
      - medium
      - A raw asynchronous reset released near a clock edge leaves the state
@@ -115,11 +117,11 @@ whether that coverage exists and runs in CI today or is still to come.
    * - S2
      - high
      - No bench measures settling with the extracted core.
-     - The drawn core's configuration will carry the full-hold settling
-       bench with the extracted OTA.
-     - Still to come with the layout; the rule stands in
-       signoff/ota.toml's description and the bench is on the pending list
-       under layout.
+     - The whole hold's configuration simulates the extracted core, so the
+       settling rows need no second copy in the core's own.
+     - Runs in CI: signoff/overhold.toml gives the ota cell its layout, so
+       the settling rows in both ranges, and the hold, SFDR and offset rows,
+       simulate the extracted core at every corner.
    * - S3
      - high
      - A top-plate switch too slow at ss_hot leaves memory of the previous
@@ -129,3 +131,96 @@ whether that coverage exists and runs in CI today or is still to come.
        unless ready is high.
      - Runs in CI: hold and settling rows, and known-answer tests of the
        held-value error with either sample the worse.
+
+2. Review of the first cut and of the drawn core
+------------------------------------------------
+
+The first cut was reviewed after it ran, by reading its netlists and
+waveforms and running cases that its benches left out (F1 to F5). The plan's
+sections on the drawn core, the chip model, the logic and the flow were then
+reviewed by one reader who saw only the specification and the plan (D1 to
+D5). The rows below are those whose fixes are built. D2 and D4 concern the
+chip model and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - high
+     - The half element sank half a unit from foldp while a code step moves
+       a unit from foldp to foldn, so it shifted the output by -0.24 of a
+       step. The search then ended between -0.76 and +0.24 of a step from
+       the null, and the worst trimmed offsets sat on the negative side.
+     - The half element sinks one whole unit from foldp. The DAC has 64
+       equal units, each its own instance.
+     - Runs in CI: the trim_half row (-0.5 within 0.05, six mismatch
+       samples, every corner, both ranges) and the offset rows. The ratio
+       has known-answer tests in tests/test_trim_ratio.py.
+   * - F2
+     - medium
+     - The step at the major carry spread with sigma 0.16 of a step at tt,
+       against a quarter step at 3 sigma.
+     - Units of 1.95 x 19 um, and the two upper bits decoded into three
+       equal elements of 16 units, so half as many units change sides at
+       the carry.
+     - Runs in CI: the trim_carry row (3 sigma about the mean within a
+       quarter step, six samples, every corner, both ranges). 40-sample
+       runs are recorded in doc/mismatch.rst.
+   * - F3
+     - medium
+     - phi1e fell 0.07 to 0.26 ns ahead of phi1 against 0.5 ns, and the
+       gap between phases was 0.39 to 0.51 ns against 1 to 3 ns.
+     - Five delay cells in each arm of the non-overlap core, with phi1e
+       taken after the second.
+     - Runs in CI: the phi1e_lead and phase_gap rows of clockgen_block at
+       every corner. The edge measurement has known-answer tests in
+       tests/test_switch_margins.py.
+   * - F4
+     - medium
+     - The boost capacitor's top plate fell 0.50 to 0.55 V below vdd as
+       each switch opened and closed, forward-biasing the charge PMOS.
+     - A charge PMOS as wide as the switch, the gate discharge held until
+       phi has fallen, a stronger pg pull-up and a slow bottom-plate
+       discharge.
+     - Runs in CI: the top_plate_dip row of bootstrap_block (below 0.3 V,
+       every corner).
+   * - F5
+     - high
+     - At ff_cold_rc the top-plate switch's gate stood 1.823 V above topn
+       after the track edge that followed a -FS sample.
+     - The top-plate switches take half the boost capacitor, and phi1e
+       rises ahead of sample so the top plates are held before the bottom
+       plates step.
+     - Runs in CI: the locked switch_vgs row at ff_cold_rc in both ranges,
+       and switch_vgs_margin (50 mV under the rating at all five corners).
+   * - D1
+     - medium
+     - An unlabelled ctrl takes another name in the flat extracted
+       netlist, so the CMFB bench cannot reach it.
+     - ctrl is labelled on metal in the top cell of the layout.
+     - Runs in CI: the cmfb_pm, cmfb_op and loop_op rows of
+       signoff/overhold.toml on the extracted core.
+   * - D3
+     - high
+     - A row on +0.5 or on the magnitude of the half-step ratio passes a
+       half element of the wrong sign or on the wrong node.
+     - The signed ratio is held to -0.5 within 0.05.
+     - Runs in CI: the trim_half row, with known-answer tests of both signs.
+   * - D5
+     - medium
+     - Carry and half-step errors within their budgets still leave 0.85 of
+       a step at a 0.9 mV step, and 0.15 fF of clock coupling imbalance
+       onto the summing nodes adds 0.18 mV that the trim never sees.
+     - Trim step at most 0.8 mV. The CMFB clocks run as complementary
+       pairs that cross inp and inn, and outp and outn, symmetrically.
+     - Runs in CI: the trim_step row with mismatch samples, and the
+       offset_middle row (no mismatch, extracted core, within 0.1 mV at
+       every corner in both ranges). The coupling of each clock net to inp
+       and inn, and to outp and outn, was read from the extracted netlist
+       and is equal to the 0.01 aF that Magic prints.

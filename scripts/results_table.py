@@ -36,8 +36,11 @@ def read_table(path):
 def render(tables, run_name):
     """Markdown for the README: one sentence naming the run, then the table."""
     out = [BEGIN, "",
-           f"The table below was generated from {run_name}. Its status column says whether each "
-           "figure comes from the schematic or from the extracted layout of the drawn core, and a "
+           f"The table below was generated from {run_name}. Every bench of the whole hold simulates "
+           "the extracted layout of the drawn core (OTA with CMFB) with the other blocks as schematic "
+           "transistors, which the status column calls 'on the schematic'. The block benches of the "
+           "bootstrapped switch, clock generator, comparator and trim logic hold no core and are "
+           "schematic alone, and the core's own loop row simulates its extracted layout alone. A "
            "blank figure is a row whose bench is not built yet.", "",
            "| " + " | ".join(COLUMNS) + " |",
            "|" + "---|" * len(COLUMNS)]
