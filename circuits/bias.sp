@@ -43,39 +43,167 @@ xrin2  rfold  rb     rtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2
 xrin3  rfold  rb     rtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
 xrin4  rfold  rb     rtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
 xrtail rtail  vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xrdac  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=32   l=8    nf=32 ad=9.28 as=9.28 pd=82.56 ps=82.56  $ 32 of 31.5 units
+xrd1   rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48  $ 32 DAC units, the folding node's load in trim
+xrd2   rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xrd3   rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xrd4   rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xrd5   rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xrd6   rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xrd7   rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xrd8   rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xrd9   rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xrd10  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xrd11  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xrd12  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xrd13  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xrd14  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xrd15  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xrd16  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xrd17  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xrd18  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xrd19  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xrd20  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xrd21  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xrd22  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xrd23  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xrd24  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xrd25  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xrd26  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xrd27  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xrd28  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xrd29  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xrd30  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xrd31  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xrd32  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
 xrpc1  vbcm   vbpc   rfold  vdd  sky130_fd_pr__pfet_01v8_lvt  w=24   l=1    ad=6.96  as=6.96  pd=48.58 ps=48.58
 xrpc2  vbcm   vbpc   rfold  vdd  sky130_fd_pr__pfet_01v8_lvt  w=24   l=1    ad=6.96  as=6.96  pd=48.58 ps=48.58
 xrnc   vbcm   vbnc   rsink  vss  sky130_fd_pr__nfet_01v8      w=12   l=0.5  ad=3.48  as=3.48  pd=24.58 ps=24.58
 xrsink rsink  vbcm   vss    vss  sky130_fd_pr__nfet_01v8      w=16   l=1    ad=4.64  as=4.64  pd=32.58 ps=32.58
 
 * ---- Trim step reference --------------------------------------------------
-* 10 uA across the poly resistor gives 24 mV across a full-size copy of the
-* input pair. The difference of its drain currents, divided by 128, is the
-* DAC unit, so a trim step is a fixed share of 24 mV at any gm.
-xnpr   pref   ibias  vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
-xppr   pref   pref   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
-xpra   ra     pref   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
-xrdv   ra     rb     vss    sky130_fd_pr__res_high_po  w=0.69  l=4.6  $ 2.4 kohm
-xdd    rb     rb     vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ near vcm at every corner
+* The pair repeats the OTA input unit in strings of four in series, four
+* strings a side. That is a quarter of the OTA current at sixteen times the
+* unit area, so its offset is a small share of the 36 mV across the
+* resistor. Series strings of this unit carry a few percent less current
+* than an exact copy, and the unit count of the DAC diode takes that up.
 
-xqa1   da     ra     qtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqb1   db     rb     qtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqb2   db     rb     qtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqa2   da     ra     qtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqb3   db     rb     qtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqa3   da     ra     qtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqa4   da     ra     qtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqb4   db     rb     qtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqt1   qtail  vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqt2   qtail  vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+* resistor current
+xnr1   pref   ibias  vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ two xnref copies, 20 uA
+xnr2   pref   ibias  vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xppr1  pref   pref   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=40   l=10   ad=11.6  as=11.6  pd=80.58 ps=80.58  $ lvt, so its drain sits near that of xpra
+xpra1  ra     pref   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=40   l=10   ad=11.6  as=11.6  pd=80.58 ps=80.58
+xrdv   ra     rb     vss    sky130_fd_pr__res_high_po  w=4  l=21.1  $ 36 mV, wide so the heads matter little
+xdd1   rb     rb     vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ near vcm at every corner
+xdd2   rb     rb     vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* ---- Current subtractor, an eighth of each side --------------------------
-xpda   da     da     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=20   l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58
-xpdb   db     db     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=20   l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58
-xpya   vbdac  da     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.5  l=1    ad=0.73  as=0.73  pd=5.58  ps=5.58
-xpyb   nb     db     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.5  l=1    ad=0.73  as=0.73  pd=5.58  ps=5.58
-xnbd   nb     nb     vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
-xnbm   vbdac  nb     vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
-xndac  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=16   l=8    nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28   $ 16 DAC units
+* pair, side a
+xqa1_1 da     ra     qa1    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58  $ OTA input unit
+xqa1_2 da     ra     qa1    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xqa1_3 da     ra     qa1    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xqa1_4 da     ra     qa1    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xqa2_1 qa1    ra     qa2    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xqa2_2 qa1    ra     qa2    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xqa2_3 qa1    ra     qa2    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xqa2_4 qa1    ra     qa2    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xqa3_1 qa2    ra     qa3    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xqa3_2 qa2    ra     qa3    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xqa3_3 qa2    ra     qa3    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xqa3_4 qa2    ra     qa3    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xqa4_1 qa3    ra     qtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xqa4_2 qa3    ra     qtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xqa4_3 qa3    ra     qtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xqa4_4 qa3    ra     qtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+
+* pair, side b
+xqb1_1 db     rb     qb1    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xqb1_2 db     rb     qb1    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xqb1_3 db     rb     qb1    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xqb1_4 db     rb     qb1    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xqb2_1 qb1    rb     qb2    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xqb2_2 qb1    rb     qb2    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xqb2_3 qb1    rb     qb2    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xqb2_4 qb1    rb     qb2    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xqb3_1 qb2    rb     qb3    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xqb3_2 qb2    rb     qb3    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xqb3_3 qb2    rb     qb3    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xqb3_4 qb2    rb     qb3    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xqb4_1 qb3    rb     qtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xqb4_2 qb3    rb     qtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xqb4_3 qb3    rb     qtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xqb4_4 qb3    rb     qtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+
+* tail, a quarter of the OTA tail
+xqt1_1 qtail  vbn    qt1    vss  sky130_fd_pr__nfet_01v8      w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58  $ OTA tail unit
+xqt1_2 qtail  vbn    qt1    vss  sky130_fd_pr__nfet_01v8      w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xqt2_1 qt1    vbn    qt2    vss  sky130_fd_pr__nfet_01v8      w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xqt2_2 qt1    vbn    qt2    vss  sky130_fd_pr__nfet_01v8      w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xqt3_1 qt2    vbn    qt3    vss  sky130_fd_pr__nfet_01v8      w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xqt3_2 qt2    vbn    qt3    vss  sky130_fd_pr__nfet_01v8      w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xqt4_1 qt3    vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xqt4_2 qt3    vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+
+* ---- Current subtractor --------------------------------------------------
+* Both sides of the pair load equal PMOS diodes, so their drains match. Side
+* a is copied into vbdac, side b is copied twice and taken out of it, and
+* the difference alone flows into the DAC diode.
+xpda1  da     da     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=15   l=16   ad=4.35  as=4.35  pd=30.58 ps=30.58  $ lvt for headroom, long and wide because its error acts on a whole side
+xpda2  da     da     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=15   l=16   ad=4.35  as=4.35  pd=30.58 ps=30.58
+xpda3  da     da     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=15   l=16   ad=4.35  as=4.35  pd=30.58 ps=30.58
+xpda4  da     da     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=15   l=16   ad=4.35  as=4.35  pd=30.58 ps=30.58
+xpya1  vbdac  da     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=15   l=16   ad=4.35  as=4.35  pd=30.58 ps=30.58
+xpya2  vbdac  da     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=15   l=16   ad=4.35  as=4.35  pd=30.58 ps=30.58
+xpya3  vbdac  da     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=15   l=16   ad=4.35  as=4.35  pd=30.58 ps=30.58
+xpya4  vbdac  da     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=15   l=16   ad=4.35  as=4.35  pd=30.58 ps=30.58
+xpdb1  db     db     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=15   l=16   ad=4.35  as=4.35  pd=30.58 ps=30.58
+xpdb2  db     db     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=15   l=16   ad=4.35  as=4.35  pd=30.58 ps=30.58
+xpdb3  db     db     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=15   l=16   ad=4.35  as=4.35  pd=30.58 ps=30.58
+xpdb4  db     db     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=15   l=16   ad=4.35  as=4.35  pd=30.58 ps=30.58
+xpyb1  nb     db     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=15   l=16   ad=4.35  as=4.35  pd=30.58 ps=30.58
+xpyb2  nb     db     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=15   l=16   ad=4.35  as=4.35  pd=30.58 ps=30.58
+xpyb3  nb     db     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=15   l=16   ad=4.35  as=4.35  pd=30.58 ps=30.58
+xpyb4  nb     db     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=15   l=16   ad=4.35  as=4.35  pd=30.58 ps=30.58
+xnbd1  nb     nb     vss    vss  sky130_fd_pr__nfet_01v8      w=7    l=8    ad=2.03  as=2.03  pd=14.58 ps=14.58  $ gate near vbdac, so both sit at equal drain voltages
+xnbd2  nb     nb     vss    vss  sky130_fd_pr__nfet_01v8      w=7    l=8    ad=2.03  as=2.03  pd=14.58 ps=14.58
+xnbd3  nb     nb     vss    vss  sky130_fd_pr__nfet_01v8      w=7    l=8    ad=2.03  as=2.03  pd=14.58 ps=14.58
+xnbd4  nb     nb     vss    vss  sky130_fd_pr__nfet_01v8      w=7    l=8    ad=2.03  as=2.03  pd=14.58 ps=14.58
+xnbm1  vbdac  nb     vss    vss  sky130_fd_pr__nfet_01v8      w=7    l=8    ad=2.03  as=2.03  pd=14.58 ps=14.58
+xnbm2  vbdac  nb     vss    vss  sky130_fd_pr__nfet_01v8      w=7    l=8    ad=2.03  as=2.03  pd=14.58 ps=14.58
+xnbm3  vbdac  nb     vss    vss  sky130_fd_pr__nfet_01v8      w=7    l=8    ad=2.03  as=2.03  pd=14.58 ps=14.58
+xnbm4  vbdac  nb     vss    vss  sky130_fd_pr__nfet_01v8      w=7    l=8    ad=2.03  as=2.03  pd=14.58 ps=14.58
+
+* DAC diode, 34 units
+xnd1   vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48  $ DAC unit, the count sets the step
+xnd2   vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xnd3   vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xnd4   vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xnd5   vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xnd6   vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xnd7   vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xnd8   vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xnd9   vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xnd10  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xnd11  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xnd12  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xnd13  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xnd14  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xnd15  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xnd16  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xnd17  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xnd18  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xnd19  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xnd20  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xnd21  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xnd22  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xnd23  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xnd24  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xnd25  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xnd26  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xnd27  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xnd28  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xnd29  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xnd30  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xnd31  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xnd32  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xnd33  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xnd34  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
 .ends bias
