@@ -5,6 +5,7 @@
 RANGE      ?= fast
 CORNER     ?= tt
 SAMPLES    ?=
+JOBS       ?= 8
 CORNERS    := tt ss_hot ss_cold ff_cold
 CROSSINGS  := ss_cold,ff_hot_low,ss_hot_low_rc,ff_cold_rc
 SKEWED     := sf_typical,fs_typical
@@ -68,7 +69,7 @@ corners: build venv
 
 # SAMPLES empty keeps the row's own count, as CI runs it.
 mc: build venv
-	$(SIM) offset --corner $(CORNER) --at fast=$(FAST) \
+	$(SIM) offset --corner $(CORNER) --at fast=$(FAST) -j $(JOBS) \
 	  $(if $(SAMPLES),--samples $(SAMPLES)) --out $(MC_RUN)
 	$(PYTHON) scripts/mc_summary.py $(MC_RUN) signoff/overhold.limits.toml signoff/overhold.toml
 
@@ -79,9 +80,9 @@ crossings: build venv layout
 	status=0; \
 	signoff sim benches/crossings.toml loop cmfb startup settling trimdac \
 	  bootstrap_block clockgen_block comparator_block trim_logic_block \
-	  --corner $(CROSSINGS) --samples 0 --out build/crossings/main || status=1; \
+	  --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/main || status=1; \
 	signoff sim benches/crossings.toml comparator_block trimdac offset \
-	  --corner $(SKEWED) --samples 0 --out build/crossings/skewed || status=1; \
+	  --corner $(SKEWED) --samples 0 -j $(JOBS) --out build/crossings/skewed || status=1; \
 	exit $$status
 
 # ---- Tests and sign-off -----------------------------------------------------

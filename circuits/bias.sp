@@ -43,38 +43,38 @@ xrin2  rfold  rb     rtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2
 xrin3  rfold  rb     rtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
 xrin4  rfold  rb     rtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
 xrtail rtail  vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xrd1   rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48  $ 32 DAC units, the folding node's load in trim
-xrd2   rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xrd3   rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xrd4   rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xrd5   rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xrd6   rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xrd7   rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xrd8   rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xrd9   rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xrd10  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xrd11  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xrd12  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xrd13  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xrd14  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xrd15  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xrd16  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xrd17  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xrd18  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xrd19  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xrd20  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xrd21  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xrd22  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xrd23  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xrd24  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xrd25  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xrd26  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xrd27  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xrd28  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xrd29  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xrd30  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xrd31  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xrd32  rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xrd1   rfold  vbdac  vss    trimunit  $ 32 DAC units, the folding node's load in trim
+xrd2   rfold  vbdac  vss    trimunit
+xrd3   rfold  vbdac  vss    trimunit
+xrd4   rfold  vbdac  vss    trimunit
+xrd5   rfold  vbdac  vss    trimunit
+xrd6   rfold  vbdac  vss    trimunit
+xrd7   rfold  vbdac  vss    trimunit
+xrd8   rfold  vbdac  vss    trimunit
+xrd9   rfold  vbdac  vss    trimunit
+xrd10  rfold  vbdac  vss    trimunit
+xrd11  rfold  vbdac  vss    trimunit
+xrd12  rfold  vbdac  vss    trimunit
+xrd13  rfold  vbdac  vss    trimunit
+xrd14  rfold  vbdac  vss    trimunit
+xrd15  rfold  vbdac  vss    trimunit
+xrd16  rfold  vbdac  vss    trimunit
+xrd17  rfold  vbdac  vss    trimunit
+xrd18  rfold  vbdac  vss    trimunit
+xrd19  rfold  vbdac  vss    trimunit
+xrd20  rfold  vbdac  vss    trimunit
+xrd21  rfold  vbdac  vss    trimunit
+xrd22  rfold  vbdac  vss    trimunit
+xrd23  rfold  vbdac  vss    trimunit
+xrd24  rfold  vbdac  vss    trimunit
+xrd25  rfold  vbdac  vss    trimunit
+xrd26  rfold  vbdac  vss    trimunit
+xrd27  rfold  vbdac  vss    trimunit
+xrd28  rfold  vbdac  vss    trimunit
+xrd29  rfold  vbdac  vss    trimunit
+xrd30  rfold  vbdac  vss    trimunit
+xrd31  rfold  vbdac  vss    trimunit
+xrd32  rfold  vbdac  vss    trimunit
 xrpc1  vbcm   vbpc   rfold  vdd  sky130_fd_pr__pfet_01v8_lvt  w=24   l=1    ad=6.96  as=6.96  pd=48.58 ps=48.58
 xrpc2  vbcm   vbpc   rfold  vdd  sky130_fd_pr__pfet_01v8_lvt  w=24   l=1    ad=6.96  as=6.96  pd=48.58 ps=48.58
 xrnc   vbcm   vbnc   rsink  vss  sky130_fd_pr__nfet_01v8      w=12   l=0.5  ad=3.48  as=3.48  pd=24.58 ps=24.58
@@ -172,38 +172,38 @@ xnbm3  vbdac  nb     vss    vss  sky130_fd_pr__nfet_01v8      w=7    l=8    ad=2
 xnbm4  vbdac  nb     vss    vss  sky130_fd_pr__nfet_01v8      w=7    l=8    ad=2.03  as=2.03  pd=14.58 ps=14.58
 
 * DAC diode, 34 units
-xnd1   vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48  $ DAC unit, the count sets the step
-xnd2   vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xnd3   vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xnd4   vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xnd5   vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xnd6   vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xnd7   vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xnd8   vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xnd9   vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xnd10  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xnd11  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xnd12  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xnd13  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xnd14  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xnd15  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xnd16  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xnd17  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xnd18  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xnd19  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xnd20  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xnd21  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xnd22  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xnd23  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xnd24  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xnd25  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xnd26  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xnd27  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xnd28  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xnd29  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xnd30  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xnd31  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xnd32  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xnd33  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
-xnd34  vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48
+xnd1   vbdac  vbdac  vss    trimunit  $ DAC unit, the count sets the step
+xnd2   vbdac  vbdac  vss    trimunit
+xnd3   vbdac  vbdac  vss    trimunit
+xnd4   vbdac  vbdac  vss    trimunit
+xnd5   vbdac  vbdac  vss    trimunit
+xnd6   vbdac  vbdac  vss    trimunit
+xnd7   vbdac  vbdac  vss    trimunit
+xnd8   vbdac  vbdac  vss    trimunit
+xnd9   vbdac  vbdac  vss    trimunit
+xnd10  vbdac  vbdac  vss    trimunit
+xnd11  vbdac  vbdac  vss    trimunit
+xnd12  vbdac  vbdac  vss    trimunit
+xnd13  vbdac  vbdac  vss    trimunit
+xnd14  vbdac  vbdac  vss    trimunit
+xnd15  vbdac  vbdac  vss    trimunit
+xnd16  vbdac  vbdac  vss    trimunit
+xnd17  vbdac  vbdac  vss    trimunit
+xnd18  vbdac  vbdac  vss    trimunit
+xnd19  vbdac  vbdac  vss    trimunit
+xnd20  vbdac  vbdac  vss    trimunit
+xnd21  vbdac  vbdac  vss    trimunit
+xnd22  vbdac  vbdac  vss    trimunit
+xnd23  vbdac  vbdac  vss    trimunit
+xnd24  vbdac  vbdac  vss    trimunit
+xnd25  vbdac  vbdac  vss    trimunit
+xnd26  vbdac  vbdac  vss    trimunit
+xnd27  vbdac  vbdac  vss    trimunit
+xnd28  vbdac  vbdac  vss    trimunit
+xnd29  vbdac  vbdac  vss    trimunit
+xnd30  vbdac  vbdac  vss    trimunit
+xnd31  vbdac  vbdac  vss    trimunit
+xnd32  vbdac  vbdac  vss    trimunit
+xnd33  vbdac  vbdac  vss    trimunit
+xnd34  vbdac  vbdac  vss    trimunit
 .ends bias

@@ -11,7 +11,7 @@ geo = "ad=0.57  as=0.57  pd=4.48  ps=4.48"
 
 
 def unit(name, node, note=""):
-    s = f"{name:<7}{node:<6} vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w={W}  l={L}  {geo}"
+    s = f"{name:<7}{node:<6} vbdac  vss    trimunit"
     return s + (f"  $ {note}" if note else "")
 
 
@@ -22,7 +22,7 @@ P = out.append
 P("* " + "=" * 74)
 P("* trimdac.sp               6-bit offset-binary trim current DAC")
 P("* " + "=" * 74)
-P("""*
+P(r"""*
 * Written by trimdac.py beside this file; edit the script, not the netlist.
 *
 * A set bit sinks its current from foldn and a clear one from foldp, so a
@@ -37,16 +37,16 @@ P("""*
 * finger depends on the finger count (at ss_hot a single finger carries 5 %
 * less than each of 16), which fingered binary devices would turn into a
 * quarter-step error at the major carry. Separate instances also draw their
-* own mismatch.
+* own mismatch of the unit in trimunit.sp.
 
 .subckt trimdac code0 code1 code2 code3 code4 code5 half vbdac foldp foldn vdd vss
 """)
 # ---- Units ----------------------------------------------------------------
 P("* ---- Binary units, bits 0 to 3 -------------------------------------------")
-P(unit("xu0", "s0", "0.47 to 0.71 mV steps over the corners"))
+P(unit("xu0", "s0", "one step"))
 for k in (1, 2, 3):
     for i in range(2 ** k):
-        P(unit(f"xu{k}_{i + 1}", f"s{k}", "37 um2 for a 0.05 sigma major carry" if (k, i) == (1, 0) else ""))
+        P(unit(f"xu{k}_{i + 1}", f"s{k}"))
 P("")
 P("* ---- Upper elements, 16 units each ---------------------------------------")
 for e in (1, 2, 3):

@@ -16,81 +16,81 @@
 * finger depends on the finger count (at ss_hot a single finger carries 5 %
 * less than each of 16), which fingered binary devices would turn into a
 * quarter-step error at the major carry. Separate instances also draw their
-* own mismatch.
+* own mismatch of the unit in trimunit.sp.
 
 .subckt trimdac code0 code1 code2 code3 code4 code5 half vbdac foldp foldn vdd vss
 
 * ---- Binary units, bits 0 to 3 -------------------------------------------
-xu0    s0     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48  $ 0.47 to 0.71 mV steps over the corners
-xu1_1  s1     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48  $ 37 um2 for a 0.05 sigma major carry
-xu1_2  s1     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xu2_1  s2     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xu2_2  s2     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xu2_3  s2     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xu2_4  s2     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xu3_1  s3     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xu3_2  s3     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xu3_3  s3     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xu3_4  s3     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xu3_5  s3     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xu3_6  s3     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xu3_7  s3     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xu3_8  s3     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
+xu0    s0     vbdac  vss    trimunit  $ one step
+xu1_1  s1     vbdac  vss    trimunit
+xu1_2  s1     vbdac  vss    trimunit
+xu2_1  s2     vbdac  vss    trimunit
+xu2_2  s2     vbdac  vss    trimunit
+xu2_3  s2     vbdac  vss    trimunit
+xu2_4  s2     vbdac  vss    trimunit
+xu3_1  s3     vbdac  vss    trimunit
+xu3_2  s3     vbdac  vss    trimunit
+xu3_3  s3     vbdac  vss    trimunit
+xu3_4  s3     vbdac  vss    trimunit
+xu3_5  s3     vbdac  vss    trimunit
+xu3_6  s3     vbdac  vss    trimunit
+xu3_7  s3     vbdac  vss    trimunit
+xu3_8  s3     vbdac  vss    trimunit
 
 * ---- Upper elements, 16 units each ---------------------------------------
-xe1_1  e1     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe1_2  e1     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe1_3  e1     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe1_4  e1     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe1_5  e1     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe1_6  e1     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe1_7  e1     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe1_8  e1     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe1_9  e1     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe1_10 e1     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe1_11 e1     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe1_12 e1     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe1_13 e1     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe1_14 e1     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe1_15 e1     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe1_16 e1     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
+xe1_1  e1     vbdac  vss    trimunit
+xe1_2  e1     vbdac  vss    trimunit
+xe1_3  e1     vbdac  vss    trimunit
+xe1_4  e1     vbdac  vss    trimunit
+xe1_5  e1     vbdac  vss    trimunit
+xe1_6  e1     vbdac  vss    trimunit
+xe1_7  e1     vbdac  vss    trimunit
+xe1_8  e1     vbdac  vss    trimunit
+xe1_9  e1     vbdac  vss    trimunit
+xe1_10 e1     vbdac  vss    trimunit
+xe1_11 e1     vbdac  vss    trimunit
+xe1_12 e1     vbdac  vss    trimunit
+xe1_13 e1     vbdac  vss    trimunit
+xe1_14 e1     vbdac  vss    trimunit
+xe1_15 e1     vbdac  vss    trimunit
+xe1_16 e1     vbdac  vss    trimunit
 
-xe2_1  e2     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe2_2  e2     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe2_3  e2     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe2_4  e2     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe2_5  e2     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe2_6  e2     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe2_7  e2     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe2_8  e2     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe2_9  e2     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe2_10 e2     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe2_11 e2     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe2_12 e2     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe2_13 e2     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe2_14 e2     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe2_15 e2     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe2_16 e2     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
+xe2_1  e2     vbdac  vss    trimunit
+xe2_2  e2     vbdac  vss    trimunit
+xe2_3  e2     vbdac  vss    trimunit
+xe2_4  e2     vbdac  vss    trimunit
+xe2_5  e2     vbdac  vss    trimunit
+xe2_6  e2     vbdac  vss    trimunit
+xe2_7  e2     vbdac  vss    trimunit
+xe2_8  e2     vbdac  vss    trimunit
+xe2_9  e2     vbdac  vss    trimunit
+xe2_10 e2     vbdac  vss    trimunit
+xe2_11 e2     vbdac  vss    trimunit
+xe2_12 e2     vbdac  vss    trimunit
+xe2_13 e2     vbdac  vss    trimunit
+xe2_14 e2     vbdac  vss    trimunit
+xe2_15 e2     vbdac  vss    trimunit
+xe2_16 e2     vbdac  vss    trimunit
 
-xe3_1  e3     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe3_2  e3     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe3_3  e3     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe3_4  e3     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe3_5  e3     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe3_6  e3     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe3_7  e3     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe3_8  e3     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe3_9  e3     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe3_10 e3     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe3_11 e3     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe3_12 e3     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe3_13 e3     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe3_14 e3     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe3_15 e3     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
-xe3_16 e3     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
+xe3_1  e3     vbdac  vss    trimunit
+xe3_2  e3     vbdac  vss    trimunit
+xe3_3  e3     vbdac  vss    trimunit
+xe3_4  e3     vbdac  vss    trimunit
+xe3_5  e3     vbdac  vss    trimunit
+xe3_6  e3     vbdac  vss    trimunit
+xe3_7  e3     vbdac  vss    trimunit
+xe3_8  e3     vbdac  vss    trimunit
+xe3_9  e3     vbdac  vss    trimunit
+xe3_10 e3     vbdac  vss    trimunit
+xe3_11 e3     vbdac  vss    trimunit
+xe3_12 e3     vbdac  vss    trimunit
+xe3_13 e3     vbdac  vss    trimunit
+xe3_14 e3     vbdac  vss    trimunit
+xe3_15 e3     vbdac  vss    trimunit
+xe3_16 e3     vbdac  vss    trimunit
 
 * ---- Half element, one unit ----------------------------------------------
-xuh    sh     vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48
+xuh    sh     vbdac  vss    trimunit
 
 * ---- Upper-bit decoder ---------------------------------------------------
 xdor   code4  code5  vss vss vdd vdd  therm1_b  sky130_fd_sc_hd__nor2_1
