@@ -33,6 +33,7 @@ SIM     = signoff sim signoff/overhold.toml
 SIM_OTA = signoff sim signoff/ota.toml
 GDS     = build/layout/ota.gds
 MC_RUN  = build/mc/$(CORNER)_$(RANGE)$(if $(SAMPLES),_$(SAMPLES))
+CROSSING_LIMITS = signoff/overhold.limits.toml signoff/overhold.toml benches/crossings.toml
 
 .PHONY: all build venv sim corners crossings mc test layout layout-plot drc lvs pex trim-bench sta model-check datasheet clean
 
@@ -83,6 +84,10 @@ crossings: build venv layout
 	  --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/main || status=1; \
 	signoff sim benches/crossings.toml comparator_block trimdac offset \
 	  --corner $(SKEWED) --samples 0 -j $(JOBS) --out build/crossings/skewed || status=1; \
+	for run in main skewed; do \
+	  $(PYTHON) scripts/mc_summary.py --by-corner build/crossings/$$run $(CROSSING_LIMITS) \
+	    > build/crossings/$$run.rst || status=1; \
+	done; \
 	exit $$status
 
 # ---- Tests and sign-off -----------------------------------------------------

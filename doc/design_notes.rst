@@ -5,7 +5,7 @@
 Design notes
 ============
 
-Each failure below was met while the first cut was brought up. The figures
+Each failure below was met while the first cut was brought up or repaired. The figures
 name the run that showed them, and all are schematic figures.
 
 1. OTA gain collapse at ss_hot
@@ -115,3 +115,86 @@ must hold its control node, sets the drive capacitor to 1e-30 F for the
 transient and back to 1 F before its first AC run. The same runs
 (``signoff sim``, one corner each) take 27 s and 41 s, and the CMFB phase
 margin at ss_cold is unchanged at 81.0 degrees.
+
+10. Half element at a quarter step
+----------------------------------
+
+The half element sank half a unit from foldp, but a code step moves a whole
+unit from foldp to foldn, two units of difference. At tt in the fast range it
+shifted the held output by -0.24 of a step, so the search ended between -0.76
+and +0.24 of a step from the null and the worst trimmed offsets of the first
+CI run were both negative. The half element now sinks one whole unit from
+foldp, and the trim DAC bench prints the signed ratio, -0.49998 at every
+corner without mismatch (``signoff sim`` of the trimdac bench, both ranges).
+Reset now holds code 32 with the half element on, so the untrimmed offset is
+read at 31.5 codes.
+
+11. Major carry of the trim DAC
+-------------------------------
+
+The binary DAC's step from code 31 to 32 spread with a sigma of 0.16 of a
+step at tt. Fingered devices for the binary weights did not help, because the
+kit's current per finger depends on the finger count (at ss_hot a single
+finger carried 5 % less than each of 16), which alone puts a fifth of a step
+on the carry. The DAC now has 64 equal units, each its own instance, and the
+two upper bits drive three elements of 16 units, so 31 units change sides at
+the carry instead of 63.
+
+With units of 1.95 x 19 um the 12-sample runs of the trimdac bench (``signoff
+sim``, ``--samples 12``) still gave 3 sigma of 0.28 to 0.33 of a step at tt,
+ss_cold, ff_cold and ff_cold_rc in the slow range, after the reference below
+had lowered the unit's overdrive. A single 38 um device has no model (the
+kit's nfet bins stop at 20 um, and ngspice reports "could not find a valid
+modelname"), so the unit is now two 19 um devices in series (trimunit.sp),
+and the same runs at tt and ff_cold gave at most 0.19.
+
+12. Trim step spread from its reference
+---------------------------------------
+
+Over 40 mismatch samples the trim step spread with a sigma of 16 % in the
+fast range and 22 % in the slow range at tt, and the trim range fell to
+8.4 mV in one sample. The reference took an eighth of each drain current of
+the reference pair through 2.5 x 1 um mirrors, whose mismatch acts on the
+whole drain current and not on the difference, and the pair's own offset was
+about 2.5 mV against 24 mV. The reference is now 36 mV, the pair repeats the
+input unit sixteen times over in series strings, and the subtractor is a
+unity-ratio mirror on large lvt devices at equal drain voltages.
+
+Three intermediate versions failed. Series strings in the resistor's current
+mirror carried 17 % less than the diode and the reference fell to 19.8 mV,
+so parallel copies are used there. A subtractor that took the difference
+straight off one drain left the two drains 0.34 to 0.5 V apart, and output
+conductance cut the difference by 15 to 25 % in the fast range. Regular PMOS
+loads needed 1.13 to 1.25 V of gate drive and left the pair 0.2 V of
+drain-source voltage, so the loads are lvt. The 12-sample runs now give a
+step sigma of 3.6 to 5.6 % and a range of at least 14.4 mV.
+
+13. Clock phases too close
+--------------------------
+
+phi1e fell only 0.07 to 0.26 ns ahead of phi1, and the phases were 0.39 to
+0.51 ns apart, because each arm of the non-overlap core held one delay cell.
+Each arm now runs through five dlygate4sd3_1 cells and feeds back from the
+last, and phi1e is taken after the second. The clock generator bench gives a
+lead of 0.65 ns and gaps of 1.43 to 2.09 ns over the corners.
+
+14. Boost capacitor plate below vdd
+-----------------------------------
+
+As each bootstrapped switch opened and closed, the boost capacitor's top
+plate, which is also the well of the charge and top PMOS, fell 0.50 to
+0.55 V below vdd for about 0.6 ns and forward-biased the charge PMOS's
+junction. The charge PMOS is now as wide as the switch, the gate discharge
+waits for a slow internal copy of phi because phi_b rises about 0.1 ns before
+phi falls, the pg pull-up is stronger and the bottom-plate discharge is slow.
+The bootstrap bench gives at most 0.23 V (ss_cold).
+
+15. Top-plate switch stress at ff_cold_rc
+-----------------------------------------
+
+At ff devices, 1.9 V and -40 C with high resistance and capacitance, the
+top-plate switch's gate stood 1.823 V above topn after a -FS sample, because
+topn dips about 0.22 V below VCM when the bottom plate steps and the boost is
+referred to VCM. The top-plate switches now take half the boost capacitor,
+and phi1e rises ahead of sample, so the top plates are held before the
+bottom plates step. The settling bench gives 1.68 V at ff_cold_rc.

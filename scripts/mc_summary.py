@@ -3,7 +3,8 @@
 # mc_summary.py            Mismatch run statistics per row
 # ==========================================================================
 """Mean, sigma and worst sample of each row of a `signoff sim` mismatch run,
-with every sample outside its limit, as an RST table."""
+with every sample outside its limit, as an RST table; or, with --by-corner,
+the worst value of each row at each corner of a run without mismatch."""
 
 import argparse
 import csv
@@ -56,6 +57,34 @@ def summarise(samples, low, high):
     return mean, sigma, worst, outside
 
 
+def worst_by_corner(samples, low, high):
+    """The value with the least margin at each corner, keyed by the corner
+    name that begins each 'where', in the order the corners first appear."""
+    corners = {}
+    for where, value in samples:
+        corner = where.split()[0] if where.split() else ""
+        if not corner:
+            raise ValueError(f"no corner in '{where}'")
+        margin = min(value - low, high - value)
+        if corner not in corners or margin < corners[corner][2]:
+            corners[corner] = (where, value, margin)
+    return {corner: (where, value, margin >= 0) for corner, (where, value, margin) in corners.items()}
+
+
+def render_corners(rows, limits_by_row):
+    out = [".. list-table::", "   :header-rows: 1", "",
+           "   * - Row", "     - Corner", "     - Worst", "     - Limit", "     - Met"]
+    for name, samples in rows.items():
+        low, high = limits_by_row[name]
+        limit = ", ".join(part for part in (
+            f"at least {low:g}" if low != -math.inf else "",
+            f"at most {high:g}" if high != math.inf else "") if part)
+        for corner, (where, value, met) in worst_by_corner(samples, low, high).items():
+            out += [f"   * - {name}", f"     - {corner}", f"     - {value:.5g} ({where})",
+                    f"     - {limit}", f"     - {'met' if met else 'missed'}"]
+    return "\n".join(out)
+
+
 def render(rows, limits_by_row):
     out = [".. list-table::", "   :header-rows: 1", "",
            "   * - Row", "     - Samples", "     - Mean", "     - Sigma",
@@ -82,6 +111,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="the --out folder of a signoff sim run")
     parser.add_argument("limits", nargs="+", help="signoff TOML files holding the rows")
+    parser.add_argument("--by-corner", action="store_true",
+                        help="the worst value of each row at each corner, for runs without mismatch")
     args = parser.parse_args(argv)
 
     rows = read_values(pathlib.Path(args.run) / "spec" / "values.csv")
@@ -89,7 +120,7 @@ def main(argv=None):
     missing = [name for name in rows if name not in limits]
     if missing:
         raise SystemExit(f"mc_summary: no limit found for {', '.join(missing)}")
-    print(render(rows, limits))
+    print(render_corners(rows, limits) if args.by_corner else render(rows, limits))
     return 0
 
 

@@ -63,3 +63,18 @@ def test_row_without_limit_fails(tmp_path):
         capture_output=True, text=True)
     assert result.returncode != 0
     assert "no limit" in result.stderr
+
+
+def test_worst_by_corner_in_both_orders():
+    rows = mc_summary.read_values(CASES / "corners" / "spec" / "values.csv")
+    worst = mc_summary.worst_by_corner(rows["trimmed"], -1, 1)
+    assert worst["ss_cold"] == ("ss_cold fast=0", -0.8, True)
+    assert worst["ff_hot_low"] == ("ff_hot_low fast=1", 1.2, False)
+
+    reversed_rows = list(reversed(rows["trimmed"]))
+    assert mc_summary.worst_by_corner(reversed_rows, -1, 1) == worst
+
+
+def test_value_without_corner_fails():
+    with pytest.raises(ValueError):
+        mc_summary.worst_by_corner([("", 0.1)], -1, 1)

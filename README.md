@@ -127,14 +127,20 @@ CI runs `.ci/run`, which checks that the tools are on PATH and runs
 `make test`.
 
 The other targets are listed below. RANGE is fast or slow, and CORNER is one
-of tt, ss_hot, ss_cold and ff_cold.
+of tt, ss_hot, ss_cold, ff_cold and ff_cold_rc.
 
 | Target | Action |
 |---|---|
 | `make corners RANGE=slow` | settling, SFDR, loop and CMFB benches at every corner |
-| `make mc RANGE=fast CORNER=tt` | the fixed-seed mismatch run of offset before and after trim |
+| `make mc RANGE=fast CORNER=tt` | the fixed-seed mismatch run of offset before and after trim, six samples as in CI |
+| `make mc SAMPLES=40 CORNER=ss_hot RANGE=slow` | the same with 40 samples, and its mean, sigma, worst and misses per row (doc/mismatch.rst) |
+| `make crossings` | each block's shortest bench at the crossings of the supply, temperature and process ranges (doc/crossings.rst) |
+| `make layout` | draws the core, build/layout/ota.gds, with layout/ota.py |
+| `make drc`, `make lvs` | signoff's KLayout and Magic DRC, and Netgen LVS, of the core |
+| `make pex CORNER=tt` | extracts the core and reruns its loop bench, and the whole hold's settling, CMFB, loop and middle-code offset benches, on it |
+| `make layout-plot` | redraws doc/ota_layout.png from the GDS |
 | `make test` | tests and sign-off, as CI runs them |
-| `make layout drc lvs pex`, `make trim-bench sta`, `make model-check`, `make datasheet` | not built yet; they stop with a message |
+| `make trim-bench sta`, `make model-check`, `make datasheet` | not built yet; they stop with a message |
 
 ## 4. Sign-off
 
@@ -142,9 +148,10 @@ The project needs the `signoff` command, which is on the machine image with
 ngspice 45, Icarus Verilog and the sky130A kit under PDK_ROOT. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item is listed in signoff/pending, which CI prints. The
-configurations are signoff/overhold.toml (the whole hold, every block as
-schematic transistors) and signoff/ota.toml (the drawn core, whose layout is
-not built yet). Their limits are the locked copies signoff/overhold.limits.toml
+configurations are signoff/overhold.toml (the whole hold, with the extracted
+core and every other block as schematic transistors) and signoff/ota.toml (the
+drawn core alone: DRC, LVS, capacitance-only extraction and its loop bench on
+the extracted netlist). Their limits are the locked copies signoff/overhold.limits.toml
 and signoff/ota.limits.toml.
 
 ## 5. Ports
@@ -167,10 +174,37 @@ The top-level subcircuit is `overhold` in circuits/overhold.sp.
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one hand-written subcircuit a block |
+| circuits/ | one hand-written subcircuit a block; trimdac.sp is typed out by trimdac.py beside it |
 | rtl/ | trim_sar.sv, the trim state machine |
 | benches/ | ngspice decks, the SFDR script and shared bench parts; benches/measure holds the measurements that the decks include (held-value error, switch stress probe, phase margin, static operating point), each with known-answer tests in tests/test_measure.py |
 | signoff/ | configurations, locked limits, pending list |
 | tests/ | pytest tests, their cases and the planted faults |
-| doc/ | design review and design notes |
-| scripts/ | generator of the results table above |
+| layout/ | ota.py, the klayout.db script that draws the core |
+| doc/ | design review, design notes, mismatch and crossing records, the layout picture |
+| scripts/ | generator of the results table above, the mismatch summary and the layout picture |
+
+## 7. Layout
+
+The drawn core is the cell ota, the folded cascode with its CMFB, drawn by
+layout/ota.py with klayout.db. The input pair sits in the middle in two rows,
+ABBA over BAAB, with a dummy finger at each end of each row. The PMOS folding
+sources and cascodes are placed above in one n-well with the two sides
+interdigitated, and the NMOS cascodes, sinks and the CMFB below, mirrored about
+the cell's axis. The CMFB clocks run as complementary pairs that cross inp and
+inn, and outp and outn, symmetrically, and the net ctrl is labelled so the
+benches reach it by name in the extracted netlist.
+
+![Drawn core](doc/ota_layout.png)
+
+The picture is drawn from build/layout/ota.gds by scripts/layout_png.py. The
+figures below come from `signoff run signoff/ota.toml` of the CI run named in
+section 2.
+
+| Check | Result |
+|---|---|
+| Area | 4590 um2 |
+| DRC, KLayout and Magic | no errors |
+| LVS, Netgen | match, 50 devices and 18 ports |
+| Extraction | capacitance only |
+| Clock coupling, each CMFB clock net to inp against inn and to outp against outn | equal to the 0.01 aF that Magic prints, read from build/extracted/ota.spice |
+| Planted fault (one input finger with its gate on the other input) | caught by LVS |
