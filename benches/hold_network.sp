@@ -13,7 +13,6 @@
 * the drawn core's own configuration, which supplies only the OTA.
 
 .include clocked_core.sp
-.include ../circuits/trimunit.sp
 .include ../circuits/bias.sp
 .include ../circuits/trimdac.sp
 .include ../circuits/bootstrap.sp

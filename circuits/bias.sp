@@ -43,38 +43,7 @@ xrin2  rfold  rb     rtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2
 xrin3  rfold  rb     rtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
 xrin4  rfold  rb     rtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
 xrtail rtail  vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xrd1   rfold  vbdac  vss    trimunit  $ 32 DAC units, the folding node's load in trim
-xrd2   rfold  vbdac  vss    trimunit
-xrd3   rfold  vbdac  vss    trimunit
-xrd4   rfold  vbdac  vss    trimunit
-xrd5   rfold  vbdac  vss    trimunit
-xrd6   rfold  vbdac  vss    trimunit
-xrd7   rfold  vbdac  vss    trimunit
-xrd8   rfold  vbdac  vss    trimunit
-xrd9   rfold  vbdac  vss    trimunit
-xrd10  rfold  vbdac  vss    trimunit
-xrd11  rfold  vbdac  vss    trimunit
-xrd12  rfold  vbdac  vss    trimunit
-xrd13  rfold  vbdac  vss    trimunit
-xrd14  rfold  vbdac  vss    trimunit
-xrd15  rfold  vbdac  vss    trimunit
-xrd16  rfold  vbdac  vss    trimunit
-xrd17  rfold  vbdac  vss    trimunit
-xrd18  rfold  vbdac  vss    trimunit
-xrd19  rfold  vbdac  vss    trimunit
-xrd20  rfold  vbdac  vss    trimunit
-xrd21  rfold  vbdac  vss    trimunit
-xrd22  rfold  vbdac  vss    trimunit
-xrd23  rfold  vbdac  vss    trimunit
-xrd24  rfold  vbdac  vss    trimunit
-xrd25  rfold  vbdac  vss    trimunit
-xrd26  rfold  vbdac  vss    trimunit
-xrd27  rfold  vbdac  vss    trimunit
-xrd28  rfold  vbdac  vss    trimunit
-xrd29  rfold  vbdac  vss    trimunit
-xrd30  rfold  vbdac  vss    trimunit
-xrd31  rfold  vbdac  vss    trimunit
-xrd32  rfold  vbdac  vss    trimunit
+xrd    rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48  mult=32 m=32  $ 32 DAC units, the folding node's load in trim
 xrpc1  vbcm   vbpc   rfold  vdd  sky130_fd_pr__pfet_01v8_lvt  w=24   l=1    ad=6.96  as=6.96  pd=48.58 ps=48.58
 xrpc2  vbcm   vbpc   rfold  vdd  sky130_fd_pr__pfet_01v8_lvt  w=24   l=1    ad=6.96  as=6.96  pd=48.58 ps=48.58
 xrnc   vbcm   vbnc   rsink  vss  sky130_fd_pr__nfet_01v8      w=12   l=0.5  ad=3.48  as=3.48  pd=24.58 ps=24.58
@@ -172,38 +141,5 @@ xnbm3  vbdac  nb     vss    vss  sky130_fd_pr__nfet_01v8      w=7    l=8    ad=2
 xnbm4  vbdac  nb     vss    vss  sky130_fd_pr__nfet_01v8      w=7    l=8    ad=2.03  as=2.03  pd=14.58 ps=14.58
 
 * DAC diode, 34 units
-xnd1   vbdac  vbdac  vss    trimunit  $ DAC unit, the count sets the step
-xnd2   vbdac  vbdac  vss    trimunit
-xnd3   vbdac  vbdac  vss    trimunit
-xnd4   vbdac  vbdac  vss    trimunit
-xnd5   vbdac  vbdac  vss    trimunit
-xnd6   vbdac  vbdac  vss    trimunit
-xnd7   vbdac  vbdac  vss    trimunit
-xnd8   vbdac  vbdac  vss    trimunit
-xnd9   vbdac  vbdac  vss    trimunit
-xnd10  vbdac  vbdac  vss    trimunit
-xnd11  vbdac  vbdac  vss    trimunit
-xnd12  vbdac  vbdac  vss    trimunit
-xnd13  vbdac  vbdac  vss    trimunit
-xnd14  vbdac  vbdac  vss    trimunit
-xnd15  vbdac  vbdac  vss    trimunit
-xnd16  vbdac  vbdac  vss    trimunit
-xnd17  vbdac  vbdac  vss    trimunit
-xnd18  vbdac  vbdac  vss    trimunit
-xnd19  vbdac  vbdac  vss    trimunit
-xnd20  vbdac  vbdac  vss    trimunit
-xnd21  vbdac  vbdac  vss    trimunit
-xnd22  vbdac  vbdac  vss    trimunit
-xnd23  vbdac  vbdac  vss    trimunit
-xnd24  vbdac  vbdac  vss    trimunit
-xnd25  vbdac  vbdac  vss    trimunit
-xnd26  vbdac  vbdac  vss    trimunit
-xnd27  vbdac  vbdac  vss    trimunit
-xnd28  vbdac  vbdac  vss    trimunit
-xnd29  vbdac  vbdac  vss    trimunit
-xnd30  vbdac  vbdac  vss    trimunit
-xnd31  vbdac  vbdac  vss    trimunit
-xnd32  vbdac  vbdac  vss    trimunit
-xnd33  vbdac  vbdac  vss    trimunit
-xnd34  vbdac  vbdac  vss    trimunit
+xnd    vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48  mult=34 m=34  $ 34 DAC units, the count sets the step
 .ends bias

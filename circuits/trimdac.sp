@@ -2,8 +2,6 @@
 * trimdac.sp               6-bit offset-binary trim current DAC
 * ==========================================================================
 *
-* Written by trimdac.py beside this file; edit the script, not the netlist.
-*
 * A set bit sinks its current from foldn and a clear one from foldp, so a
 * higher code drives the OTA output positive. The two upper bits are decoded
 * into three equal elements of 16 units, which halves the units that change
@@ -11,86 +9,26 @@
 * while half is asserted and is dumped to vdd otherwise. A code step moves a
 * unit from foldp to foldn, two units of difference, so the half element
 * moves the output half a step down.
-*
-* Every unit is a separate instance of one size. The kit's current per
-* finger depends on the finger count (at ss_hot a single finger carries 5 %
-* less than each of 16), which fingered binary devices would turn into a
-* quarter-step error at the major carry. Separate instances also draw their
-* own mismatch of the unit in trimunit.sp.
 
 .subckt trimdac code0 code1 code2 code3 code4 code5 half vbdac foldp foldn vdd vss
 
-* ---- Binary units, bits 0 to 3 -------------------------------------------
-xu0    s0     vbdac  vss    trimunit  $ one step
-xu1_1  s1     vbdac  vss    trimunit
-xu1_2  s1     vbdac  vss    trimunit
-xu2_1  s2     vbdac  vss    trimunit
-xu2_2  s2     vbdac  vss    trimunit
-xu2_3  s2     vbdac  vss    trimunit
-xu2_4  s2     vbdac  vss    trimunit
-xu3_1  s3     vbdac  vss    trimunit
-xu3_2  s3     vbdac  vss    trimunit
-xu3_3  s3     vbdac  vss    trimunit
-xu3_4  s3     vbdac  vss    trimunit
-xu3_5  s3     vbdac  vss    trimunit
-xu3_6  s3     vbdac  vss    trimunit
-xu3_7  s3     vbdac  vss    trimunit
-xu3_8  s3     vbdac  vss    trimunit
+* ---- Unit sources ---------------------------------------------------------
+* A weight of k units is one device with mult and m set to k, which scales
+* its current and its mismatch as k separate units would at a fraction of
+* the simulation time. Fingers (nf) are not used, because the kit's current
+* per finger depends on the finger count.
+xs0   s0    vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48  mult=1  m=1   $ 37 um2, 19 um long for a low overdrive
+xs1   s1    vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48  mult=2  m=2
+xs2   s2    vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48  mult=4  m=4
+xs3   s3    vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48  mult=8  m=8
 
 * ---- Upper elements, 16 units each ---------------------------------------
-xe1_1  e1     vbdac  vss    trimunit
-xe1_2  e1     vbdac  vss    trimunit
-xe1_3  e1     vbdac  vss    trimunit
-xe1_4  e1     vbdac  vss    trimunit
-xe1_5  e1     vbdac  vss    trimunit
-xe1_6  e1     vbdac  vss    trimunit
-xe1_7  e1     vbdac  vss    trimunit
-xe1_8  e1     vbdac  vss    trimunit
-xe1_9  e1     vbdac  vss    trimunit
-xe1_10 e1     vbdac  vss    trimunit
-xe1_11 e1     vbdac  vss    trimunit
-xe1_12 e1     vbdac  vss    trimunit
-xe1_13 e1     vbdac  vss    trimunit
-xe1_14 e1     vbdac  vss    trimunit
-xe1_15 e1     vbdac  vss    trimunit
-xe1_16 e1     vbdac  vss    trimunit
-
-xe2_1  e2     vbdac  vss    trimunit
-xe2_2  e2     vbdac  vss    trimunit
-xe2_3  e2     vbdac  vss    trimunit
-xe2_4  e2     vbdac  vss    trimunit
-xe2_5  e2     vbdac  vss    trimunit
-xe2_6  e2     vbdac  vss    trimunit
-xe2_7  e2     vbdac  vss    trimunit
-xe2_8  e2     vbdac  vss    trimunit
-xe2_9  e2     vbdac  vss    trimunit
-xe2_10 e2     vbdac  vss    trimunit
-xe2_11 e2     vbdac  vss    trimunit
-xe2_12 e2     vbdac  vss    trimunit
-xe2_13 e2     vbdac  vss    trimunit
-xe2_14 e2     vbdac  vss    trimunit
-xe2_15 e2     vbdac  vss    trimunit
-xe2_16 e2     vbdac  vss    trimunit
-
-xe3_1  e3     vbdac  vss    trimunit
-xe3_2  e3     vbdac  vss    trimunit
-xe3_3  e3     vbdac  vss    trimunit
-xe3_4  e3     vbdac  vss    trimunit
-xe3_5  e3     vbdac  vss    trimunit
-xe3_6  e3     vbdac  vss    trimunit
-xe3_7  e3     vbdac  vss    trimunit
-xe3_8  e3     vbdac  vss    trimunit
-xe3_9  e3     vbdac  vss    trimunit
-xe3_10 e3     vbdac  vss    trimunit
-xe3_11 e3     vbdac  vss    trimunit
-xe3_12 e3     vbdac  vss    trimunit
-xe3_13 e3     vbdac  vss    trimunit
-xe3_14 e3     vbdac  vss    trimunit
-xe3_15 e3     vbdac  vss    trimunit
-xe3_16 e3     vbdac  vss    trimunit
+xe1   e1    vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48  mult=16 m=16
+xe2   e2    vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48  mult=16 m=16
+xe3   e3    vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48  mult=16 m=16
 
 * ---- Half element, one unit ----------------------------------------------
-xuh    sh     vbdac  vss    trimunit
+xsh   sh    vbdac  vss    vss  sky130_fd_pr__nfet_01v8  w=1.95  l=19  ad=0.57  as=0.57  pd=4.48  ps=4.48  mult=1  m=1
 
 * ---- Upper-bit decoder ---------------------------------------------------
 xdor   code4  code5  vss vss vdd vdd  therm1_b  sky130_fd_sc_hd__nor2_1

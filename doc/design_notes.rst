@@ -141,12 +141,20 @@ two upper bits drive three elements of 16 units, so 31 units change sides at
 the carry instead of 63.
 
 With units of 1.95 x 19 um the 12-sample runs of the trimdac bench (``signoff
-sim``, ``--samples 12``) still gave 3 sigma of 0.28 to 0.33 of a step at tt,
-ss_cold, ff_cold and ff_cold_rc in the slow range, after the reference below
-had lowered the unit's overdrive. A single 38 um device has no model (the
-kit's nfet bins stop at 20 um, and ngspice reports "could not find a valid
-modelname"), so the unit is now two 19 um devices in series (trimunit.sp),
-and the same runs at tt and ff_cold gave at most 0.19.
+sim``, ``--samples 12``) gave 3 sigma of 0.28 to 0.33 of a step at tt,
+ss_cold, ff_cold and ff_cold_rc in the slow range. A unit of two 19 um
+devices in series (the kit's nfet models stop at 20 um, and ngspice reports
+"could not find a valid modelname" above) brought that to 0.19 at tt and
+ff_cold, but it doubled the gate capacitance on vbdac. After an integration
+that drove the outputs to the rails, vbdac then recovered over more than a
+clock, and in the offset bench (tt, fast range, mismatch samples 1 to 3, on
+the schematic and the extracted core) a hold with +5 mV of untrimmed offset
+ended its search at code 15, 6.5 codes from the null, trimmed to -4.07 mV.
+The single 19 um unit is kept. Each weight is one device with mult and m set
+to its unit count, which draws the mismatch of that many units and cut the
+run time of the middle-code offset bench from 63 s to 54 s. The same
+12-sample runs at tt and ff_cold then gave 3 sigma of at most 0.20, and the
+same offset runs trimmed to -0.16 to +0.08 mV.
 
 12. Trim step spread from its reference
 ---------------------------------------

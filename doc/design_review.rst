@@ -157,8 +157,8 @@ chip model and are not built yet.
        a unit from foldp to foldn, so it shifted the output by -0.24 of a
        step. The search then ended between -0.76 and +0.24 of a step from
        the null, and the worst trimmed offsets sat on the negative side.
-     - The half element sinks one whole unit from foldp. The DAC has 64
-       equal units, each its own instance.
+     - The half element sinks one whole unit from foldp. Every weight of
+       the DAC is a multiple of one unit device.
      - Runs in CI: the trim_half row (-0.5 within 0.05, six mismatch
        samples, every corner, both ranges) and the offset rows. The ratio
        has known-answer tests in tests/test_trim_ratio.py.
@@ -170,8 +170,8 @@ chip model and are not built yet.
        equal elements of 16 units, so half as many units change sides at
        the carry.
      - Runs in CI: the trim_carry row (3 sigma about the mean within a
-       quarter step, six samples, every corner, both ranges). 40-sample
-       runs are recorded in doc/mismatch.rst.
+       quarter step, six samples, every corner, both ranges). 12-sample
+       runs at tt and ff_cold are recorded in the design notes.
    * - F3
      - medium
      - phi1e fell 0.07 to 0.26 ns ahead of phi1 against 0.5 ns, and the

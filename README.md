@@ -174,7 +174,7 @@ The top-level subcircuit is `overhold` in circuits/overhold.sp.
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one hand-written subcircuit a block; trimdac.sp is typed out by trimdac.py beside it |
+| circuits/ | one hand-written subcircuit a block |
 | rtl/ | trim_sar.sv, the trim state machine |
 | benches/ | ngspice decks, the SFDR script and shared bench parts; benches/measure holds the measurements that the decks include (held-value error, switch stress probe, phase margin, static operating point), each with known-answer tests in tests/test_measure.py |
 | signoff/ | configurations, locked limits, pending list |
