@@ -6,33 +6,17 @@ or the boost plate probe under benches/measure, the files that the clock
 generator and bootstrap benches include, with hand-made waveforms whose
 answer is known, and reads what it prints."""
 
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from ngspice_case import figures_of
+
 CASES = Path(__file__).resolve().parent / "cases" / "switch_margins"
-FIGURE = re.compile(r"^(\w+) = (.*)$")
 
 
 def run(case):
-    """Figures printed by one case deck: name to float, or to None where
-    the line carries no number."""
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    result = subprocess.run([ngspice, "-b", f"{case}.sp"], cwd=CASES,
-                            capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                figures[match.group(1)] = None
-    return figures
+    return figures_of(CASES, case)
 
 
 # ---- Phase timing -----------------------------------------------------------

@@ -2,33 +2,17 @@
 # test_trim_ratio.py       Known-answer tests of the trim DAC ratios
 # ==========================================================================
 
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from ngspice_case import figures_of
+
 CASES = Path(__file__).resolve().parent / "cases" / "trim_ratio"
-FIGURE = re.compile(r"^(\w+) = (.*)$")
 
 
 def run(case):
-    """Figures printed by one case deck: name to float, or to None where
-    the line carries no number."""
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    result = subprocess.run([ngspice, "-b", f"{case}.sp"], cwd=CASES,
-                            capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                figures[match.group(1)] = None
-    return figures
+    return figures_of(CASES, case)
 
 
 # ---- Half step ----------------------------------------------------------------
