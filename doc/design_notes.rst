@@ -206,3 +206,18 @@ topn dips about 0.22 V below VCM when the bottom plate steps and the boost is
 referred to VCM. The top-plate switches now take half the boost capacitor,
 and phi1e rises ahead of sample, so the top plates are held before the
 bottom plates step. The settling bench gives 1.68 V at ff_cold_rc.
+
+16. Simulation time of the clock generator
+------------------------------------------
+
+The longer non-overlap of section 13 costs simulation time out of
+proportion to its size. The middle-code offset bench (``signoff sim``, tt,
+fast range, schematic, one thread, with other runs beside it) took 19 s
+before the repairs and 41 s after them, and 23 s with the repaired circuits
+but the earlier clock generator. Each clock edge now ripples through five
+four-stage delay cells in each arm, and every one of those transitions
+forces short time steps on the whole hold's matrix. A chain of five such
+cells alone costs 0.03 s a cycle, so the cost lies in the staggered events
+and not in the cells. Fewer, slower delay elements (an RC delay into an
+inverter, for example) would keep the phase margins with fewer events, and
+the CI time in the README shows what the present circuit costs.
