@@ -95,9 +95,14 @@ made yet (doc/crossings.rst, doc/mismatch.rst).
 
 ### Run time
 
-The same CI run took about 50 minutes of wall time on eight cores, over the
-30 minutes that CI must keep to; the last line of the CI log gives the exact
-time. The ngspice runs of the two `signoff run` calls add up to about 350
+The same CI run took 48 minutes 2 s of wall time on eight cores (`time`
+around .ci/run), over the 30 minutes that CI must keep to, and it ended in
+SIGNOFF FAIL for signoff/overhold.toml. Every row was met or listed in
+signoff/pending, but the planted CMFB fault, which then patched only the
+core's schematic, was no longer caught once the hold simulated the core from
+its layout. The fault now patches layout/ota.py as well. With that patch the
+core still passes DRC and LVS, and the fault's own rerun in `signoff run`
+has not been completed yet. The ngspice runs of the two `signoff run` calls add up to about 350
 CPU-minutes, against 142 in the run of commit fd92cf6. Most of the growth
 comes from the repaired clock generator, whose longer non-overlap ripples
 through ten delay cells at every clock edge (design notes, section 16), and
