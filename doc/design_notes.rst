@@ -6,7 +6,7 @@ Design notes
 ============
 
 Each failure below was met while the first cut was brought up or repaired. The figures
-name the run that showed them, and all are schematic figures.
+name the run that showed them, and they are schematic figures unless they say otherwise.
 
 1. OTA gain collapse at ss_hot
 ------------------------------

@@ -215,14 +215,16 @@ benches reach it by name in the extracted netlist.
 ![Drawn core](doc/ota_layout.png)
 
 The picture is drawn from build/layout/ota.gds by scripts/layout_png.py. The
-figures below come from `signoff run signoff/ota.toml` of the CI run named in
-section 2.
+area, DRC, LVS and fault results come from `signoff run signoff/ota.toml` in
+the CI run named in section 2 (extracted layout). The clock coupling was read
+from build/extracted/ota.spice, written by `signoff extract signoff/ota.toml
+ota` on the layout of commit 4ca8ab7, which the cell still has.
 
 | Check | Result |
 |---|---|
 | Area | 4590 um2 |
 | DRC, KLayout and Magic | no errors |
-| LVS, Netgen | match, 50 devices and 18 ports |
+| LVS, Netgen | circuits match uniquely, 49 devices after merging |
 | Extraction | capacitance only |
 | Clock coupling, each CMFB clock net to inp against inn and to outp against outn | equal to the 0.01 aF that Magic prints, read from build/extracted/ota.spice |
 | Planted fault (one input finger with its gate on the other input) | caught by LVS |
