@@ -31,21 +31,13 @@ xp3    vbpc   vbpc   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=5    l=1    ad=1
 * ---- Common-mode replica of one OTA side --------------------------------
 * vbcm is the sink gate voltage that balances a folding node carrying the
 * pair's and the DAC's standing currents, which is where the CMFB settles.
-* Every device repeats its OTA twin, because scaled copies were off by 8 %.
-xrp1   rfold  vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=20   l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58
-xrp2   rfold  vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=20   l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58
-xrp3   rfold  vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=20   l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58
-xrp4   rfold  vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=20   l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58
-xrp5   rfold  vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=20   l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58
-xrp6   rfold  vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=20   l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58
-xrin1  rfold  rb     rtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xrin2  rfold  rb     rtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xrin3  rfold  rb     rtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xrin4  rfold  rb     rtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+* Every device is its OTA twin's unit, repeated by mult as often as the
+* twin's fingers, because scaled copies were off by 8 %.
+xrp    rfold  vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=20   l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58  mult=6 m=6
+xrin   rfold  rb     rtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58  mult=4 m=4
 xrtail rtail  vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
 xrd    rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48  mult=32 m=32  $ 32 DAC units, the folding node's load in trim
-xrpc1  vbcm   vbpc   rfold  vdd  sky130_fd_pr__pfet_01v8_lvt  w=24   l=1    ad=6.96  as=6.96  pd=48.58 ps=48.58
-xrpc2  vbcm   vbpc   rfold  vdd  sky130_fd_pr__pfet_01v8_lvt  w=24   l=1    ad=6.96  as=6.96  pd=48.58 ps=48.58
+xrpc   vbcm   vbpc   rfold  vdd  sky130_fd_pr__pfet_01v8_lvt  w=24   l=1    ad=6.96  as=6.96  pd=48.58 ps=48.58  mult=2 m=2
 xrnc   vbcm   vbnc   rsink  vss  sky130_fd_pr__nfet_01v8      w=12   l=0.5  ad=3.48  as=3.48  pd=24.58 ps=24.58
 xrsink rsink  vbcm   vss    vss  sky130_fd_pr__nfet_01v8      w=16   l=1    ad=4.64  as=4.64  pd=32.58 ps=32.58
 
@@ -57,88 +49,40 @@ xrsink rsink  vbcm   vss    vss  sky130_fd_pr__nfet_01v8      w=16   l=1    ad=4
 * than an exact copy, and the unit count of the DAC diode takes that up.
 
 * resistor current
-xnr1   pref   ibias  vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ two xnref copies, 20 uA
-xnr2   pref   ibias  vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xnr    pref   ibias  vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=2 m=2  $ two xnref copies, 20 uA
 xppr1  pref   pref   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=40   l=10   ad=11.6  as=11.6  pd=80.58 ps=80.58  $ lvt, so its drain sits near that of xpra
 xpra1  ra     pref   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=40   l=10   ad=11.6  as=11.6  pd=80.58 ps=80.58
 xrdv   ra     rb     vss    sky130_fd_pr__res_high_po  w=4  l=21.1  $ 36 mV, wide so the heads matter little
-xdd1   rb     rb     vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ near vcm at every corner
-xdd2   rb     rb     vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xdd    rb     rb     vss    vss  sky130_fd_pr__nfet_01v8      w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=2 m=2  $ near vcm at every corner
 
 * pair, side a
-xqa1_1 da     ra     qa1    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58  $ OTA input unit
-xqa1_2 da     ra     qa1    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqa1_3 da     ra     qa1    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqa1_4 da     ra     qa1    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqa2_1 qa1    ra     qa2    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqa2_2 qa1    ra     qa2    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqa2_3 qa1    ra     qa2    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqa2_4 qa1    ra     qa2    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqa3_1 qa2    ra     qa3    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqa3_2 qa2    ra     qa3    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqa3_3 qa2    ra     qa3    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqa3_4 qa2    ra     qa3    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqa4_1 qa3    ra     qtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqa4_2 qa3    ra     qtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqa4_3 qa3    ra     qtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqa4_4 qa3    ra     qtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xqa1   da     ra     qa1    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58  mult=4 m=4  $ OTA input unit
+xqa2   qa1    ra     qa2    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58  mult=4 m=4
+xqa3   qa2    ra     qa3    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58  mult=4 m=4
+xqa4   qa3    ra     qtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58  mult=4 m=4
 
 * pair, side b
-xqb1_1 db     rb     qb1    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqb1_2 db     rb     qb1    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqb1_3 db     rb     qb1    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqb1_4 db     rb     qb1    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqb2_1 qb1    rb     qb2    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqb2_2 qb1    rb     qb2    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqb2_3 qb1    rb     qb2    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqb2_4 qb1    rb     qb2    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqb3_1 qb2    rb     qb3    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqb3_2 qb2    rb     qb3    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqb3_3 qb2    rb     qb3    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqb3_4 qb2    rb     qb3    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqb4_1 qb3    rb     qtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqb4_2 qb3    rb     qtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqb4_3 qb3    rb     qtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqb4_4 qb3    rb     qtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xqb1   db     rb     qb1    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58  mult=4 m=4
+xqb2   qb1    rb     qb2    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58  mult=4 m=4
+xqb3   qb2    rb     qb3    vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58  mult=4 m=4
+xqb4   qb3    rb     qtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58  mult=4 m=4
 
 * tail, a quarter of the OTA tail
-xqt1_1 qtail  vbn    qt1    vss  sky130_fd_pr__nfet_01v8      w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58  $ OTA tail unit
-xqt1_2 qtail  vbn    qt1    vss  sky130_fd_pr__nfet_01v8      w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqt2_1 qt1    vbn    qt2    vss  sky130_fd_pr__nfet_01v8      w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqt2_2 qt1    vbn    qt2    vss  sky130_fd_pr__nfet_01v8      w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqt3_1 qt2    vbn    qt3    vss  sky130_fd_pr__nfet_01v8      w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqt3_2 qt2    vbn    qt3    vss  sky130_fd_pr__nfet_01v8      w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqt4_1 qt3    vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-xqt4_2 qt3    vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xqt1   qtail  vbn    qt1    vss  sky130_fd_pr__nfet_01v8      w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58  mult=2 m=2  $ OTA tail unit
+xqt2   qt1    vbn    qt2    vss  sky130_fd_pr__nfet_01v8      w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58  mult=2 m=2
+xqt3   qt2    vbn    qt3    vss  sky130_fd_pr__nfet_01v8      w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58  mult=2 m=2
+xqt4   qt3    vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58  mult=2 m=2
 
 * ---- Current subtractor --------------------------------------------------
 * Both sides of the pair load equal PMOS diodes, so their drains match. Side
 * a is copied into vbdac, side b is copied twice and taken out of it, and
 * the difference alone flows into the DAC diode.
-xpda1  da     da     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=15   l=16   ad=4.35  as=4.35  pd=30.58 ps=30.58  $ lvt for headroom, long and wide because its error acts on a whole side
-xpda2  da     da     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=15   l=16   ad=4.35  as=4.35  pd=30.58 ps=30.58
-xpda3  da     da     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=15   l=16   ad=4.35  as=4.35  pd=30.58 ps=30.58
-xpda4  da     da     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=15   l=16   ad=4.35  as=4.35  pd=30.58 ps=30.58
-xpya1  vbdac  da     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=15   l=16   ad=4.35  as=4.35  pd=30.58 ps=30.58
-xpya2  vbdac  da     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=15   l=16   ad=4.35  as=4.35  pd=30.58 ps=30.58
-xpya3  vbdac  da     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=15   l=16   ad=4.35  as=4.35  pd=30.58 ps=30.58
-xpya4  vbdac  da     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=15   l=16   ad=4.35  as=4.35  pd=30.58 ps=30.58
-xpdb1  db     db     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=15   l=16   ad=4.35  as=4.35  pd=30.58 ps=30.58
-xpdb2  db     db     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=15   l=16   ad=4.35  as=4.35  pd=30.58 ps=30.58
-xpdb3  db     db     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=15   l=16   ad=4.35  as=4.35  pd=30.58 ps=30.58
-xpdb4  db     db     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=15   l=16   ad=4.35  as=4.35  pd=30.58 ps=30.58
-xpyb1  nb     db     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=15   l=16   ad=4.35  as=4.35  pd=30.58 ps=30.58
-xpyb2  nb     db     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=15   l=16   ad=4.35  as=4.35  pd=30.58 ps=30.58
-xpyb3  nb     db     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=15   l=16   ad=4.35  as=4.35  pd=30.58 ps=30.58
-xpyb4  nb     db     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=15   l=16   ad=4.35  as=4.35  pd=30.58 ps=30.58
-xnbd1  nb     nb     vss    vss  sky130_fd_pr__nfet_01v8      w=7    l=8    ad=2.03  as=2.03  pd=14.58 ps=14.58  $ gate near vbdac, so both sit at equal drain voltages
-xnbd2  nb     nb     vss    vss  sky130_fd_pr__nfet_01v8      w=7    l=8    ad=2.03  as=2.03  pd=14.58 ps=14.58
-xnbd3  nb     nb     vss    vss  sky130_fd_pr__nfet_01v8      w=7    l=8    ad=2.03  as=2.03  pd=14.58 ps=14.58
-xnbd4  nb     nb     vss    vss  sky130_fd_pr__nfet_01v8      w=7    l=8    ad=2.03  as=2.03  pd=14.58 ps=14.58
-xnbm1  vbdac  nb     vss    vss  sky130_fd_pr__nfet_01v8      w=7    l=8    ad=2.03  as=2.03  pd=14.58 ps=14.58
-xnbm2  vbdac  nb     vss    vss  sky130_fd_pr__nfet_01v8      w=7    l=8    ad=2.03  as=2.03  pd=14.58 ps=14.58
-xnbm3  vbdac  nb     vss    vss  sky130_fd_pr__nfet_01v8      w=7    l=8    ad=2.03  as=2.03  pd=14.58 ps=14.58
-xnbm4  vbdac  nb     vss    vss  sky130_fd_pr__nfet_01v8      w=7    l=8    ad=2.03  as=2.03  pd=14.58 ps=14.58
+xpda   da     da     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=15   l=16   ad=4.35  as=4.35  pd=30.58 ps=30.58  mult=4 m=4  $ lvt for headroom, long and wide because its error acts on a whole side
+xpya   vbdac  da     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=15   l=16   ad=4.35  as=4.35  pd=30.58 ps=30.58  mult=4 m=4
+xpdb   db     db     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=15   l=16   ad=4.35  as=4.35  pd=30.58 ps=30.58  mult=4 m=4
+xpyb   nb     db     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=15   l=16   ad=4.35  as=4.35  pd=30.58 ps=30.58  mult=4 m=4
+xnbd   nb     nb     vss    vss  sky130_fd_pr__nfet_01v8      w=7    l=8    ad=2.03  as=2.03  pd=14.58 ps=14.58  mult=4 m=4  $ gate near vbdac, so both sit at equal drain voltages
+xnbm   vbdac  nb     vss    vss  sky130_fd_pr__nfet_01v8      w=7    l=8    ad=2.03  as=2.03  pd=14.58 ps=14.58  mult=4 m=4
 
 * DAC diode, 34 units
 xnd    vbdac  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48  mult=34 m=34  $ 34 DAC units, the count sets the step

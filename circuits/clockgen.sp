@@ -2,14 +2,17 @@
 * clockgen.sp              Non-overlapping sampler and CMFB phases
 * ==========================================================================
 *
-* Each arm of the cross-coupled core runs through five delay cells, and the
-* arms feed back from their last cell, so the gap between the phases spans
-* all five. phi1e is taken after the second cell. It falls three cells
-* ahead of phi1 and sample, less its OR gate, so the top-plate switches set
-* the sampling instant, and it rises as far ahead of them, so the top plates
-* are held at VCM before the bottom plates step. dlygate4sd3_1 spreads
-* little over the corners in the kit models (0.28 ns at ff_cold, 0.42 ns at
-* tt).
+* Each arm of the cross-coupled core is a NOR, an inverter and an RC delay
+* into a second inverter, and the arms feed back from their last inverter,
+* so the gap between the phases spans the whole arm. phi1e is taken before
+* the RC delay. It falls that delay ahead of phi1 and sample, less its NAND
+* gate, so the top-plate switches set the sampling instant, and it rises as
+* far ahead of them, so the top plates are held at VCM before the bottom
+* plates step. One RC delay makes two switching events an edge where a
+* chain of delay cells made many, and every event costs the whole hold's
+* simulation short time steps. The RC delay spreads with the
+* specification's corners, which pair slow devices with high resistance and
+* capacitance, so the gap holds one RC delay and the lead is all of it.
 
 .subckt clockgen clk trim zero phi1 phi1_b phi1e phi1e_b phi2 phi2_b
 + sample sample_b flip flip_b short short_b vdd vss
@@ -21,19 +24,19 @@ xin    clk                   vss vss vdd vdd  clk_b    sky130_fd_sc_hd__inv_1
 xnor1  clk_b   late2         vss vss vdd vdd  start1   sky130_fd_sc_hd__nor2_1
 xnor2  clk     late1         vss vss vdd vdd  start2   sky130_fd_sc_hd__nor2_1
 
-* arm 1: gap, then the lead of phi1e over phi1
-xd1a   start1                vss vss vdd vdd  gap1     sky130_fd_sc_hd__dlygate4sd3_1
-xd1b   gap1                  vss vss vdd vdd  early1   sky130_fd_sc_hd__dlygate4sd3_1
-xd1c   early1                vss vss vdd vdd  lead1a   sky130_fd_sc_hd__dlygate4sd3_1
-xd1d   lead1a                vss vss vdd vdd  lead1b   sky130_fd_sc_hd__dlygate4sd3_1
-xd1e   lead1b                vss vss vdd vdd  late1    sky130_fd_sc_hd__dlygate4sd3_1
+* arm 1: the gap, of which the RC delay is the lead
+xc1a   start1  vss           sky130_fd_pr__cap_mim_m3_1  w=2     l=2      $ about 0.2 ns on the NOR, phi1e clear of phi2
+xi1a   start1                vss vss vdd vdd  early1_b sky130_fd_sc_hd__inv_1
+xr1    early1_b rc1  vss     sky130_fd_pr__res_high_po   w=0.35  l=30     $ 30 kohm, far above the inverter's drive
+xc1    rc1     vss           sky130_fd_pr__cap_mim_m3_1  w=4     l=4      $ about 1 ns with xr1, lead 0.7 ns at ff_cold
+xi1b   rc1                   vss vss vdd vdd  late1    sky130_fd_sc_hd__inv_2
 
 * arm 2: the same delay, so both gaps match
-xd2a   start2                vss vss vdd vdd  gap2     sky130_fd_sc_hd__dlygate4sd3_1
-xd2b   gap2                  vss vss vdd vdd  early2   sky130_fd_sc_hd__dlygate4sd3_1
-xd2c   early2                vss vss vdd vdd  lead2a   sky130_fd_sc_hd__dlygate4sd3_1
-xd2d   lead2a                vss vss vdd vdd  lead2b   sky130_fd_sc_hd__dlygate4sd3_1
-xd2e   lead2b                vss vss vdd vdd  late2    sky130_fd_sc_hd__dlygate4sd3_1
+xc2a   start2  vss           sky130_fd_pr__cap_mim_m3_1  w=2     l=2
+xi2a   start2                vss vss vdd vdd  early2_b sky130_fd_sc_hd__inv_1
+xr2    early2_b rc2  vss     sky130_fd_pr__res_high_po   w=0.35  l=30
+xc2    rc2     vss           sky130_fd_pr__cap_mim_m3_1  w=4     l=4
+xi2b   rc2                   vss vss vdd vdd  late2    sky130_fd_sc_hd__inv_2
 
 * ---- Trim gating ----------------------------------------------------------
 * sample and flip are held open in trim; the top plates stay on VCM and the
@@ -41,7 +44,8 @@ xd2e   lead2b                vss vss vdd vdd  late2    sky130_fd_sc_hd__dlygate4
 xti    trim                  vss vss vdd vdd  trim_b   sky130_fd_sc_hd__inv_1
 xgs    late1   trim_b        vss vss vdd vdd  gsample  sky130_fd_sc_hd__and2_1
 xgf    late2   trim_b        vss vss vdd vdd  gflip    sky130_fd_sc_hd__and2_1
-xge    early1  trim          vss vss vdd vdd  gearly   sky130_fd_sc_hd__or2_1
+* phi1e = early1 or trim, taken from the inverted arm by one NAND
+xge    early1_b trim_b       vss vss vdd vdd  gearly   sky130_fd_sc_hd__nand2_1
 xgz    late1   zero   trim   vss vss vdd vdd  gshort   sky130_fd_sc_hd__mux2_1
 
 * ---- Output drivers -------------------------------------------------------

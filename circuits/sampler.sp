@@ -34,16 +34,17 @@ xflpp  outp  botp  flip    flip_b    vdd vss  bootstrap  w=20   $ 150 ohm at ss_
 xflpn  outn  botn  flip    flip_b    vdd vss  bootstrap  w=20
 
 * ---- Zero switch ----------------------------------------------------------
-* The plain lvt gate closes first. The boosted switch closes three delay
-* cells later, once the outputs have met, because after an open-loop trim
-* cycle they stand near the rails and a boosted gate would then overstress
-* it. It still opens with short, ahead of the flip switches. dlygate4sd3_1
-* is faster at ss than at tt in ngspice and too short there.
+* The plain lvt gate closes first. The boosted switch closes an RC delay
+* later, once the outputs have met, because after an open-loop trim cycle
+* they stand near the rails and a boosted gate would then overstress it. The
+* delay is longest at the slow corners, where the outputs meet latest. It
+* still opens with short, ahead of the flip switches.
 xzpn   outp  short    outn  vss  sky130_fd_pr__nfet_01v8_lvt  w=10  l=0.15  ad=2.9  as=2.9  pd=20.58  ps=20.58
 xzpp   outp  short_b  outn  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=2.9  as=2.9  pd=20.58  ps=20.58
-xzd1   short                   vss vss vdd vdd  shortd1  sky130_fd_sc_hd__clkdlybuf4s50_1
-xzd2   shortd1                 vss vss vdd vdd  shortd2  sky130_fd_sc_hd__clkdlybuf4s50_1
-xzd3   shortd2                 vss vss vdd vdd  shortd   sky130_fd_sc_hd__clkdlybuf4s50_1
+xzb    short                   vss vss vdd vdd  short_i  sky130_fd_sc_hd__inv_1  $ keeps the RC load off short
+xzr    short_i rcz  vss      sky130_fd_pr__res_high_po   w=0.35  l=40     $ 40 kohm
+xzc    rcz     vss           sky130_fd_pr__cap_mim_m3_1  w=4     l=4      $ 1.3 to 2.8 ns to the boost, outputs met by 0.4 to 1.6 ns
+xzi    rcz                     vss vss vdd vdd  shortd   sky130_fd_sc_hd__inv_1
 xzg    short   shortd          vss vss vdd vdd  boost_b  sky130_fd_sc_hd__nand2_1
 xzgi   boost_b                 vss vss vdd vdd  boost    sky130_fd_sc_hd__inv_1
 xzero  outp  outn  boost  boost_b  vdd vss  bootstrap  w=4

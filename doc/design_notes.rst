@@ -70,10 +70,18 @@ point moved by about 1.4 mV between runs.
 ------------------------------------------
 
 The boosted zero switch must close only after the unboosted gate has brought
-clipped trim outputs together. Two dlygate4sd3_1 cells gave 0.68 ns at ss_cold
-in ngspice, shorter than at tt, against 1.1 to 1.6 ns needed there. Three
-clkdlybuf4s50_1 cells give 0.9 to 1.6 ns, longer at the slow corners as the
-hazard needs.
+clipped trim outputs together. Two dlygate4sd3_1 cells gave 0.68 ns at
+ss_cold in ngspice, shorter than at tt, against 1.1 to 1.6 ns needed there.
+Three clkdlybuf4s50_1 cells then gave 0.9 to 1.6 ns, longer at the slow
+corners as the hazard needs. For the simulation time of section 16 they are
+now one RC delay (40 kohm of 300 ohm/sq poly into a 4 by 4 um MIM capacitor)
+behind an inverter that keeps the load off short. The bootstrap bench
+(``signoff sim`` of bootstrap_block, schematic) gives a delay of 1.26 to
+2.75 ns against outputs that meet within 0.35 to 1.61 ns at the four
+corners, and 1.31 to 2.06 ns against 0.43 to 1.14 ns at ff_hot_low,
+ss_hot_low_rc and ff_cold_rc. Driving the RC straight from short lowered
+short's level while the delay capacitor charged and slowed the unboosted
+gate: the outputs then met 0.5 ns later at ss_cold, so the inverter stays.
 
 7. One co-simulation per ngspice process
 ----------------------------------------
@@ -182,9 +190,21 @@ step sigma of 3.6 to 5.6 % and a range of at least 14.4 mV.
 
 phi1e fell only 0.07 to 0.26 ns ahead of phi1, and the phases were 0.39 to
 0.51 ns apart, because each arm of the non-overlap core held one delay cell.
-Each arm now runs through five dlygate4sd3_1 cells and feeds back from the
-last, and phi1e is taken after the second. The clock generator bench gives a
-lead of 0.65 ns and gaps of 1.43 to 2.09 ns over the corners.
+Each arm then ran through five dlygate4sd3_1 cells, with phi1e taken after
+the second, for a lead of 0.65 ns and gaps of 1.43 to 2.09 ns over the
+corners. That cost the simulation time of section 16, and each arm is now a
+NOR, an inverter, and an RC delay (30 kohm of 300 ohm/sq poly into a 4 by 4
+um MIM capacitor) into a second inverter, with phi1e taken before the RC
+delay. The clock generator bench (``signoff sim`` of clockgen_block,
+schematic) gives a lead of 0.70 to 1.44 ns and gaps of 1.16 to 2.77 ns at
+the four corners, and 0.83 to 1.17 ns and 1.17 to 1.91 ns at ff_hot_low,
+ss_hot_low_rc, ff_cold_rc, sf and fs. An RC delay spreads more over the
+specification's corners than the delay cells did, because they pair slow
+devices with high resistance and capacitance. With an RC delay on each side
+of phi1e's tap the gap reached 3.4 ns at ss_cold; with one, the gap stays
+under 2.8 ns there and the lead is the whole RC delay. The MIM capacitor of
+2 by 2 um on each NOR keeps phi1e rising 0.21 to 0.58 ns after phi2 and flip
+fall; with none it rose only 0.1 ns after.
 
 14. Boost capacitor plate below vdd
 -----------------------------------
@@ -210,14 +230,19 @@ bottom plates step. The settling bench gives 1.68 V at ff_cold_rc.
 16. Simulation time of the clock generator
 ------------------------------------------
 
-The longer non-overlap of section 13 costs simulation time out of
-proportion to its size. The middle-code offset bench (``signoff sim``, tt,
-fast range, schematic, one thread, with other runs beside it) took 19 s
-before the repairs and 41 s after them, and 23 s with the repaired circuits
-but the earlier clock generator. Each clock edge now ripples through five
-four-stage delay cells in each arm, and every one of those transitions
-forces short time steps on the whole hold's matrix. A chain of five such
-cells alone costs 0.03 s a cycle, so the cost lies in the staggered events
-and not in the cells. Fewer, slower delay elements (an RC delay into an
-inverter, for example) would keep the phase margins with fewer events, and
-the CI time in the README shows what the present circuit costs.
+The longer non-overlap of section 13 cost simulation time out of proportion
+to its size. The middle-code offset bench (``signoff sim``, tt, fast range,
+one thread, with other runs beside it) took 19 s before the repairs, 41 to
+43 s with five delay cells an arm, and 23 s with the repaired circuits but
+the earlier clock generator. Most of the time steps fall in the few
+nanoseconds after each clock edge, where each switching event forces short
+steps on the whole hold, and device evaluation took two thirds of the run
+(ngspice's ``rusage``). Three changes cut the run to 25 s with the same held
+value to 0.1 uV: one RC delay an arm in the clock generator (section 13)
+gave 33 s, the bias block's parallel copies of one unit written as one kit
+device with mult (98 transistors down to 41, the same unit and the same
+mismatch statistics, as the kit scales mismatch by the square root of mult,
+though not the same draws) gave 27 s, and the zero switch's RC delay
+(section 6) gave 25 s. Turning on device bypass halved the device evaluation
+but moved the held value by 8 uV, so it is not used; Gear integration was
+slower.

@@ -108,7 +108,7 @@ whether that coverage exists and runs in CI today or is still to come.
      - In trim the outputs clip near 1.6 V and 0.2 V, and a zero switch
        boosted from the high one stands far above 1.8 V on the low one.
      - An unboosted lvt transmission gate closes first, and the boosted
-       switch closes three delay cells later.
+       switch closes an RC delay later.
      - Runs in CI: the trim_switch_vgs row, the stress probe of the offset
        bench through the whole trim search at every corner in both ranges,
        over six mismatch samples whose untrimmed offsets take both signs;
@@ -176,8 +176,8 @@ chip model and are not built yet.
      - medium
      - phi1e fell 0.07 to 0.26 ns ahead of phi1 against 0.5 ns, and the
        gap between phases was 0.39 to 0.51 ns against 1 to 3 ns.
-     - Five delay cells in each arm of the non-overlap core, with phi1e
-       taken after the second.
+     - An RC delay into an inverter in each arm of the non-overlap core,
+       with phi1e taken ahead of it (design notes, section 13).
      - Runs in CI: the phi1e_lead and phase_gap rows of clockgen_block at
        every corner. The edge measurement has known-answer tests in
        tests/test_switch_margins.py.
