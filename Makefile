@@ -92,10 +92,17 @@ crossings: build venv layout
 
 # ---- Tests and sign-off -----------------------------------------------------
 
+# The core's sign-off runs beside the hold's, which takes most of the time,
+# and its log is printed after it; either verdict failing fails the target.
 test: build venv layout
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/ota.toml
-	signoff run signoff/overhold.toml
+	mkdir -p build/logs
+	signoff run signoff/ota.toml > build/logs/signoff_ota.log 2>&1 & ota=$$!; \
+	signoff run signoff/overhold.toml; overhold=$$?; \
+	wait $$ota; ota=$$?; \
+	echo "---- signoff run signoff/ota.toml, run beside the above ----"; \
+	cat build/logs/signoff_ota.log; \
+	test $$overhold -eq 0 && test $$ota -eq 0
 	$(PYTHON) scripts/results_table.py build/signoff/overhold/spec/table.md build/signoff/ota/spec/table.md > build/results.md
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending

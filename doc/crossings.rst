@@ -50,74 +50,228 @@ them. The locked corners ss_cold and ff_cold_rc are used as they stand.
 2. Results
 ----------
 
-The table below gives the worst value of each row over the crossings that
-were run, all on the schematic without mismatch. The comparator and trim
-logic benches ran at commit 34e3fa1's circuits and logic for those blocks, which have
-not changed since, and the bootstrap and clock generator benches at commit
-8def47e's, also unchanged since (``signoff sim benches/crossings.toml`` with
-``--samples 0`` at all six crossings). The tables per corner were written by
-scripts/mc_summary.py ``--by-corner`` from those runs.
+``make crossings`` ran in full on the circuits of commit 50a9b82, on the
+schematic without mismatch (``signoff sim benches/crossings.toml`` with
+``--samples 0``, the main run at ss_cold, ff_hot_low, ss_hot_low_rc and
+ff_cold_rc and the skewed run at sf_typical and fs_typical, eight runs at a
+time, 6 min 56 s of wall time and 45 CPU-minutes). Each bench ran in the
+ranges that its rows name. scripts/mc_summary.py ``--by-corner`` wrote the
+worst value of each row at each crossing into build/crossings/main.rst and
+skewed.rst; the table below gives the worst over all the crossings at which
+each row ran, read from those two tables. Every row was met at every
+crossing. The settling rows come closest at ff_hot_low, where the fast
+devices are hot and at 1.7 V and the loop is slowest (unity-gain frequency
+57 MHz in the fast range against 72 MHz at ss_cold).
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Row
-     - Worst
+     - Crossings
+     - Worst (crossing)
      - Limit
      - Result
-   * - comparator_block
-     - comparator_decisions
-     - 0 at every crossing
-     - at most 0
+   * - settling
+     - settling_fast
+     - 4
+     - 0.2034 mV (ff_hot_low)
+     - at most 0.5 mV
      - met
-   * - trim_logic_block
-     - trim_logic_code
-     - 41 at every crossing
-     - exactly 41
+   * - settling
+     - settling_slow
+     - 4
+     - 0.2783 mV (ff_hot_low)
+     - at most 0.5 mV
+     - met
+   * - settling
+     - cm_error_fast
+     - 4
+     - 14.1 mV (ss_cold)
+     - -25 to 25 mV
+     - met
+   * - settling
+     - cm_error_slow
+     - 4
+     - 11.78 mV (ss_cold)
+     - -25 to 25 mV
+     - met
+   * - settling
+     - power_fast
+     - 4
+     - 1.173 mW (ff_cold_rc)
+     - at most 3.5 mW
+     - met
+   * - settling
+     - power_slow
+     - 4
+     - 0.3329 mW (ff_cold_rc)
+     - at most 1 mW
+     - met
+   * - settling
+     - switch_vgs
+     - 4
+     - 1.68 V (ff_cold_rc)
+     - at most 1.8 V
+     - met
+   * - settling
+     - gain_error
+     - 4
+     - -0.1171 % (ff_hot_low)
+     - none %
+     - reported only
+   * - loop
+     - loop_pm_fast
+     - 4
+     - 71.79 deg (ff_hot_low)
+     - at least 60 deg
+     - met
+   * - loop
+     - loop_pm_slow
+     - 4
+     - 75.78 deg (ff_hot_low)
+     - at least 60 deg
+     - met
+   * - cmfb
+     - cmfb_pm_fast
+     - 4
+     - 79.88 deg (ss_cold)
+     - at least 45 deg
+     - met
+   * - cmfb
+     - cmfb_pm_slow
+     - 4
+     - 81.1 deg (ss_cold)
+     - at least 45 deg
+     - met
+   * - startup
+     - startup
+     - 4
+     - 14.48 mV (ss_hot_low_rc)
+     - -25 to 25 mV
+     - met
+   * - loop
+     - loop_op
+     - 4
+     - 7.726 mV (ff_hot_low)
+     - at most 10 mV
+     - met
+   * - cmfb
+     - cmfb_op
+     - 4
+     - 7.73 mV (ff_hot_low)
+     - at most 10 mV
      - met
    * - bootstrap_block
      - ron_input
-     - 82.3 ohm (ss_hot_low_rc)
+     - 4
+     - 82.03 ohm (ss_hot_low_rc)
      - at most 100 ohm
      - met
    * - bootstrap_block
      - ron_flip
-     - 82.9 ohm (ss_hot_low_rc)
+     - 4
+     - 82.56 ohm (ss_hot_low_rc)
      - at most 150 ohm
      - met
    * - bootstrap_block
      - ron_top
-     - 632 ohm (ss_hot_low_rc)
+     - 4
+     - 636.1 ohm (ss_hot_low_rc)
      - at most 5000 ohm
      - met
    * - bootstrap_block
      - ron_zero
-     - 453 ohm (ss_hot_low_rc)
+     - 4
+     - 454.3 ohm (ss_hot_low_rc)
      - at most 2000 ohm
      - met
    * - bootstrap_block
      - top_plate_dip
-     - 0.229 V (ss_cold)
+     - 4
+     - 0.2214 V (ss_cold)
      - at most 0.3 V
      - met
    * - clockgen_block
      - phi1e_lead
-     - 0.646 ns (ss_cold)
+     - 4
+     - 0.8345 ns (ff_hot_low)
      - at least 0.5 ns
      - met
    * - clockgen_block
      - phase_gap
-     - 1.43 to 2.26 ns (ss_cold, sf_typical)
+     - 4
+     - 1.17 ns (ff_hot_low)
      - 1 to 3 ns
      - met
+   * - comparator_block
+     - comparator_decisions
+     - 6
+     - 0  (ss_cold)
+     - at most 0 
+     - met
+   * - trim_logic_block
+     - trim_logic_code
+     - 4
+     - 41  (ss_cold)
+     - 41 to 41 
+     - met
+   * - settling
+     - switch_vgs_margin
+     - 4
+     - 1.68 V (ff_cold_rc)
+     - at most 1.75 V
+     - met
+   * - trimdac
+     - trim_range_nominal
+     - 6
+     - 15.01 mV (ss_hot_low_rc)
+     - at least 13 mV
+     - met
+   * - trimdac
+     - trim_step_nominal
+     - 6
+     - 0.6707 mV (ff_cold_rc)
+     - at most 0.8 mV
+     - met
+   * - trimdac
+     - trim_half_nominal
+     - 6
+     - -0.5  (ss_cold)
+     - -0.55 to -0.45 
+     - met
+   * - trimdac
+     - trim_carry_nominal
+     - 6
+     - 0.02205  (fs_typical)
+     - -0.25 to 0.25 
+     - met
+   * - trimdac
+     - cm_error_codes_nominal
+     - 6
+     - 14.57 mV (fs_typical)
+     - -25 to 25 mV
+     - met
+   * - offset
+     - offset_tone
+     - 2
+     - -0.2851 mV (fs_typical)
+     - -1 to 1 mV
+     - met
+   * - offset
+     - offset_untrimmed_nominal
+     - 2
+     - 0.01081 mV (fs_typical)
+     - -12 to 12 mV
+     - met
+   * - offset
+     - offset_trimmed_nominal
+     - 2
+     - -0.3046 mV (fs_typical)
+     - -1 to 1 mV
+     - met
 
-3. Not yet run
---------------
-
-The loop, CMFB, start-up, settling and trim DAC benches at the crossings,
-and the trim DAC and offset benches at sf_typical and fs_typical, have not
-been run on the present circuits. A first ``make crossings`` was stopped
-when the trim DAC's unit was changed (see the design notes, section 11), and
-the CPU time left went to the CI run. They stay on signoff/pending under
-crossings until ``make crossings`` has run in full.
+The offset bench at sf_typical and fs_typical ran without mismatch, so its
+untrimmed offset is the circuit's own (4 and 11 uV) and its trimmed offset
+(-0.29 and -0.30 mV) is where the search's last step leaves it, within half
+a trim step of zero.

@@ -15,15 +15,19 @@ import tomllib
 
 
 def read_limits(toml_paths):
-    """(low, high) by row name from signoff limit files."""
+    """(low, high) by row name from signoff limit files. A row declared with
+    neither bound is reported only, as (-inf, inf)."""
     limits = {}
     for path in toml_paths:
         with open(path, "rb") as handle:
             data = tomllib.load(handle)
         for row in data.get("spec", []):
-            if "min" in row or "max" in row:
-                limits[row["name"]] = (row.get("min", -math.inf), row.get("max", math.inf))
+            limits[row["name"]] = (row.get("min", -math.inf), row.get("max", math.inf))
     return limits
+
+
+def reported_only(low, high):
+    return low == -math.inf and high == math.inf
 
 
 def read_values(csv_path):
@@ -65,10 +69,12 @@ def worst_by_corner(samples, low, high):
         corner = where.split()[0] if where.split() else ""
         if not corner:
             raise ValueError(f"no corner in '{where}'")
-        margin = min(value - low, high - value)
+        # a row without limits keeps its value farthest from zero
+        margin = -abs(value) if reported_only(low, high) else min(value - low, high - value)
         if corner not in corners or margin < corners[corner][2]:
             corners[corner] = (where, value, margin)
-    return {corner: (where, value, margin >= 0) for corner, (where, value, margin) in corners.items()}
+    return {corner: (where, value, reported_only(low, high) or margin >= 0)
+            for corner, (where, value, margin) in corners.items()}
 
 
 def render_corners(rows, limits_by_row):
@@ -78,10 +84,11 @@ def render_corners(rows, limits_by_row):
         low, high = limits_by_row[name]
         limit = ", ".join(part for part in (
             f"at least {low:g}" if low != -math.inf else "",
-            f"at most {high:g}" if high != math.inf else "") if part)
+            f"at most {high:g}" if high != math.inf else "") if part) or "none"
         for corner, (where, value, met) in worst_by_corner(samples, low, high).items():
+            verdict = "reported only" if reported_only(low, high) else "met" if met else "missed"
             out += [f"   * - {name}", f"     - {corner}", f"     - {value:.5g} ({where})",
-                    f"     - {limit}", f"     - {'met' if met else 'missed'}"]
+                    f"     - {limit}", f"     - {verdict}"]
     return "\n".join(out)
 
 

@@ -65,6 +65,20 @@ def test_row_without_limit_fails(tmp_path):
     assert "no limit" in result.stderr
 
 
+def test_row_declared_without_limit_is_reported(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "trimmed"\nfigure = "x.y"\n')
+    rows = mc_summary.read_values(CASES / "corners" / "spec" / "values.csv")
+    low, high = mc_summary.read_limits([limits])["trimmed"]
+    assert (low, high) == (-math.inf, math.inf)
+    worst = mc_summary.worst_by_corner(rows["trimmed"], low, high)
+    assert worst["ss_cold"] == ("ss_cold fast=0", -0.8, True)
+    assert worst["ff_hot_low"] == ("ff_hot_low fast=1", 1.2, True)
+    assert mc_summary.worst_by_corner(list(reversed(rows["trimmed"])), low, high) == worst
+    table = mc_summary.render_corners({"trimmed": rows["trimmed"]}, {"trimmed": (low, high)})
+    assert "reported only" in table and "missed" not in table
+
+
 def test_worst_by_corner_in_both_orders():
     rows = mc_summary.read_values(CASES / "corners" / "spec" / "values.csv")
     worst = mc_summary.worst_by_corner(rows["trimmed"], -1, 1)
