@@ -171,7 +171,7 @@ chip model and are not built yet.
        the carry.
      - Runs in CI: the trim_carry row (3 sigma about the mean within a
        quarter step, six samples, every corner, both ranges). 12-sample
-       runs at tt and ff_cold are recorded in the design notes.
+       runs at tt and ff_cold are recorded in the mismatch record, section 3.
    * - F3
      - medium
      - phi1e fell 0.07 to 0.26 ns ahead of phi1 against 0.5 ns, and the
