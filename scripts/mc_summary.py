@@ -30,6 +30,12 @@ def reported_only(low, high):
     return low == -math.inf and high == math.inf
 
 
+def margin(value, low, high):
+    """Distance inside the nearer limit, negative outside it; a row without
+    limits ranks its values by distance from zero, farthest least."""
+    return -abs(value) if reported_only(low, high) else min(value - low, high - value)
+
+
 def read_values(csv_path):
     """Samples by row name from spec/values.csv, as (where, value) pairs."""
     rows = {}
@@ -56,7 +62,7 @@ def summarise(samples, low, high):
     values = [value for _, value in samples]
     mean = sum(values) / len(values)
     sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
-    worst = min(samples, key=lambda sample: min(sample[1] - low, high - sample[1]))
+    worst = min(samples, key=lambda sample: margin(sample[1], low, high))
     outside = [sample for sample in samples if not low <= sample[1] <= high]
     return mean, sigma, worst, outside
 
@@ -69,12 +75,11 @@ def worst_by_corner(samples, low, high):
         corner = where.split()[0] if where.split() else ""
         if not corner:
             raise ValueError(f"no corner in '{where}'")
-        # a row without limits keeps its value farthest from zero
-        margin = -abs(value) if reported_only(low, high) else min(value - low, high - value)
-        if corner not in corners or margin < corners[corner][2]:
-            corners[corner] = (where, value, margin)
-    return {corner: (where, value, reported_only(low, high) or margin >= 0)
-            for corner, (where, value, margin) in corners.items()}
+        least = margin(value, low, high)
+        if corner not in corners or least < corners[corner][2]:
+            corners[corner] = (where, value, least)
+    return {corner: (where, value, reported_only(low, high) or least >= 0)
+            for corner, (where, value, least) in corners.items()}
 
 
 def render_corners(rows, limits_by_row):

@@ -75,6 +75,10 @@ def test_row_declared_without_limit_is_reported(tmp_path):
     assert worst["ss_cold"] == ("ss_cold fast=0", -0.8, True)
     assert worst["ff_hot_low"] == ("ff_hot_low fast=1", 1.2, True)
     assert mc_summary.worst_by_corner(list(reversed(rows["trimmed"])), low, high) == worst
+    _, _, worst_sample, outside = mc_summary.summarise(rows["trimmed"], low, high)
+    assert worst_sample == ("ff_hot_low fast=1", 1.2) and outside == []
+    _, _, worst_sample, _ = mc_summary.summarise(list(reversed(rows["trimmed"])), low, high)
+    assert worst_sample == ("ff_hot_low fast=1", 1.2)
     table = mc_summary.render_corners({"trimmed": rows["trimmed"]}, {"trimmed": (low, high)})
     assert "reported only" in table and "missed" not in table
 
