@@ -3,6 +3,8 @@ Bootstrap switch block bench
 * bootstrap_block.sp       Bootstrapped switch in its four sampler uses
 * ==========================================================================
 
+.include ../circuits/sampler.sp
+
 * ---- Supply, VCM and clock -----------------------------------------------
 vsupply   vdd           0             {vdd}
 vvcm      vcm_source    0             0.9
@@ -50,18 +52,13 @@ izero     0             zero_n        pwl(0 0 450n 0 450.5n -10u 460n -10u 460.5
 
 * ---- Zero switch after the trim search -----------------------------------
 * The outputs start 1.4 V apart. An unboosted lvt device shorts them on phi,
-* and the bootstrapped switch closes only after an RC delay, as in the
-* sampler. The NAND gate delays the closing edge alone, so the switch still
-* opens with phi.
+* and the bootstrapped switch closes only after the sampler's own delayed
+* boost, which delays the closing edge alone, so the switch still opens with
+* phi.
 xshortp   short_p       0             sky130_fd_pr__cap_mim_m3_1  w=27.24  l=27.24
 xshortn   short_n       0             sky130_fd_pr__cap_mim_m3_1  w=27.24  l=27.24
 xshort    short_p  phi  short_n  0    sky130_fd_pr__nfet_01v8_lvt  w=10  l=0.15  ad=2.9  as=2.9  pd=20.58  ps=20.58
-xdelayb   phi       0 0 vdd vdd  phi_i        sky130_fd_sc_hd__inv_1
-xdelayr   phi_i     phi_rc  0         sky130_fd_pr__res_high_po   w=0.35  l=40
-xdelayc   phi_rc    0                   sky130_fd_pr__cap_mim_m3_1  w=4     l=4
-xdelayi   phi_rc    0 0 vdd vdd  phi_d        sky130_fd_sc_hd__inv_1
-xgate     phi  phi_d  0 0 vdd vdd  phi_late_b   sky130_fd_sc_hd__nand2_1
-xlateb    phi_late_b  0 0 vdd vdd  phi_late   sky130_fd_sc_hd__inv_1
+xdelay    phi       phi_late  phi_late_b  vdd 0  zero_boost
 xlate     short_p       short_n       phi_late phi_late_b vdd 0  bootstrap  w=4
 
 * ---- Boost plate probe ---------------------------------------------------

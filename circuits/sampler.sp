@@ -41,12 +41,19 @@ xflpn  outn  botn  flip    flip_b    vdd vss  bootstrap  w=20
 * still opens with short, ahead of the flip switches.
 xzpn   outp  short    outn  vss  sky130_fd_pr__nfet_01v8_lvt  w=10  l=0.15  ad=2.9  as=2.9  pd=20.58  ps=20.58
 xzpp   outp  short_b  outn  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=2.9  as=2.9  pd=20.58  ps=20.58
+xzd    short   boost   boost_b vdd vss  zero_boost
+xzero  outp  outn  boost  boost_b  vdd vss  bootstrap  w=4
+
+.ends sampler
+
+* ---- Delayed boost of the zero switch -------------------------------------
+* boost follows short's rising edge an RC delay late and its falling edge at
+* once. The bootstrap bench drives this same subcircuit.
+.subckt zero_boost short boost boost_b vdd vss
 xzb    short                   vss vss vdd vdd  short_i  sky130_fd_sc_hd__inv_1  $ keeps the RC load off short
 xzr    short_i rcz  vss      sky130_fd_pr__res_high_po   w=0.35  l=40     $ 40 kohm
 xzc    rcz     vss           sky130_fd_pr__cap_mim_m3_1  w=4     l=4      $ 1.3 to 2.8 ns to the boost, outputs met by 0.4 to 1.6 ns
 xzi    rcz                     vss vss vdd vdd  shortd   sky130_fd_sc_hd__inv_1
 xzg    short   shortd          vss vss vdd vdd  boost_b  sky130_fd_sc_hd__nand2_1
 xzgi   boost_b                 vss vss vdd vdd  boost    sky130_fd_sc_hd__inv_1
-xzero  outp  outn  boost  boost_b  vdd vss  bootstrap  w=4
-
-.ends sampler
+.ends zero_boost
