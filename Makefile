@@ -97,9 +97,9 @@ crossings: build venv layout
 test: build venv layout
 	$(PYTHON) -m pytest -q tests
 	mkdir -p build/logs
-	signoff run signoff/ota.toml > build/logs/signoff_ota.log 2>&1 & ota=$$!; \
+	signoff run signoff/ota.toml > build/logs/signoff_ota.log 2>&1 & ota_pid=$$!; \
 	signoff run signoff/overhold.toml; overhold=$$?; \
-	wait $$ota; ota=$$?; \
+	wait $$ota_pid; ota=$$?; \
 	echo "---- signoff run signoff/ota.toml, run beside the above ----"; \
 	cat build/logs/signoff_ota.log; \
 	test $$overhold -eq 0 && test $$ota -eq 0
