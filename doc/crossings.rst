@@ -50,8 +50,12 @@ them. The locked corners ss_cold and ff_cold_rc are used as they stand.
 2. Results
 ----------
 
-``make crossings`` ran in full on the circuits of commit 50a9b82, on the
-schematic without mismatch (``signoff sim benches/crossings.toml`` with
+``make crossings`` ran in full on the circuits of commit 50a9b82 without
+mismatch. The whole-hold benches (settling, loop, CMFB, start-up, trim DAC
+and offset) simulated the extracted layout of the drawn core with the other
+blocks as schematic transistors, and the bootstrap, clock generator,
+comparator and trim logic benches, which hold no core, the schematic alone
+(``signoff sim benches/crossings.toml`` with
 ``--samples 0``, the main run at ss_cold, ff_hot_low, ss_hot_low_rc and
 ff_cold_rc and the skewed run at sf_typical and fs_typical, eight runs at a
 time, 6 min 56 s of wall time and 45 CPU-minutes). Each bench ran in the

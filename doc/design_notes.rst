@@ -232,17 +232,33 @@ bottom plates step. The settling bench gives 1.68 V at ff_cold_rc.
 
 The longer non-overlap of section 13 cost simulation time out of proportion
 to its size. The middle-code offset bench (``signoff sim``, tt, fast range,
-one thread, with other runs beside it) took 19 s before the repairs, 41 to
-43 s with five delay cells an arm, and 23 s with the repaired circuits but
-the earlier clock generator. Most of the time steps fall in the few
-nanoseconds after each clock edge, where each switching event forces short
-steps on the whole hold, and device evaluation took two thirds of the run
-(ngspice's ``rusage``). Three changes cut the run to 25 s with the same held
-value to 0.1 uV: one RC delay an arm in the clock generator (section 13)
-gave 33 s, the bias block's parallel copies of one unit written as one kit
-device with mult (98 transistors down to 41, the same unit and the same
-mismatch statistics, as the kit scales mismatch by the square root of mult,
-though not the same draws) gave 27 s, and the zero switch's RC delay
-(section 6) gave 25 s. Turning on device bypass halved the device evaluation
-but moved the held value by 8 uV, so it is not used; Gear integration was
-slower.
+one thread, with other runs beside it, in runs recorded as schematic) took
+19 s before the repairs, 41 s with five delay cells an arm, and 23 s with
+the repaired circuits but the earlier clock generator. The runs below
+simulated the extracted core, and there the five delay cells an arm took 43
+s. Most of the time steps fall in the few nanoseconds after each clock edge,
+where each switching event forces short steps on the whole hold, and device
+evaluation took two thirds of the run (ngspice's ``rusage``). Three changes
+cut the run to 25 s with the same held value to 0.1 uV: one RC delay an arm
+in the clock generator (section 13) gave 33 s, the bias block's parallel
+copies of one unit written as one kit device with mult (98 transistors down
+to 41, the same unit and the same mismatch statistics, as the kit scales
+mismatch by the square root of mult, though not the same draws) gave 27 s,
+and the zero switch's RC delay (section 6) gave 25 s. Turning on device
+bypass halved the device evaluation but moved the held value by 8 uV, so it
+is not used; Gear integration was slower.
+
+17. Planted CMFB fault missed on the extracted core
+---------------------------------------------------
+
+In the clean-clone CI run of commit 55bf3f4 the planted fault that swaps
+vcm and vbcm on the CMFB refresh switches was not caught: it patched only
+circuits/cmfb.sp, while every whole-hold bench by then simulated the core
+extracted from its layout, so the patch changed nothing that ran. The patch
+now swaps the same two columns in layout/ota.py as well, and the fault
+rebuilds the layout in its copy (``build = "make -B layout"``), so the
+patched core still passes DRC and LVS. In a partial ``signoff run --only
+faults`` of the patched copy, stopped after its own start-up runs, the
+start-up bench read -210 to -568 mV of common-mode error at the four corners
+(extracted core) against 25 mV, and the clean-clone CI run of commit f3724c5
+reported the fault caught.
