@@ -107,7 +107,7 @@ test: build venv layout
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-# ---- Drawn core ---------------------------------------------------------------
+# ---- Drawn core -------------------------------------------------------------
 
 layout: $(GDS)
 
@@ -131,9 +131,27 @@ pex: layout build venv
 	$(SIM_OTA) ota_loop --corner $(CORNER) --samples 0 --out build/pex/ota_loop
 	$(SIM) settling cmfb loop offset_mid --corner $(CORNER) --samples 0 --out build/pex/hold
 
-# ---- Parts not built yet ----------------------------------------------------
+# ---- Chip model -------------------------------------------------------------
 
-trim-bench sta model-check datasheet:
+model-check:
+	@echo "make $@: not built yet; see signoff/pending" >&2
+	@exit 1
+
+# ---- Trim logic -------------------------------------------------------------
+
+trim-bench:
+	@echo "make $@: not built yet; see signoff/pending" >&2
+	@exit 1
+
+# ---- Flow -------------------------------------------------------------------
+
+sta:
+	@echo "make $@: not built yet; see signoff/pending" >&2
+	@exit 1
+
+# ---- Datasheet --------------------------------------------------------------
+
+datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 
