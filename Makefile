@@ -35,7 +35,7 @@ GDS     = build/layout/ota.gds
 MC_RUN  = build/mc/$(CORNER)_$(RANGE)$(if $(SAMPLES),_$(SAMPLES))
 CROSSING_LIMITS = signoff/overhold.limits.toml signoff/overhold.toml benches/crossings.toml
 
-.PHONY: all build venv sim corners crossings mc test layout layout-plot drc lvs pex trim-bench sta model-check datasheet clean
+.PHONY: all build venv sim corners crossings mc test layout layout-plot drc lvs pex input-cm trim-bench sta model-check datasheet clean
 
 all: build
 
@@ -130,6 +130,12 @@ pex: layout build venv
 	signoff extract signoff/ota.toml ota
 	$(SIM_OTA) ota_loop --corner $(CORNER) --samples 0 --out build/pex/ota_loop
 	$(SIM) settling cmfb loop offset_mid --corner $(CORNER) --samples 0 --out build/pex/hold
+
+# ---- Input common-mode range ---------------------------------------------------
+
+input-cm:
+	@echo "make $@: not built yet" >&2
+	@exit 1
 
 # ---- Chip model -------------------------------------------------------------
 
