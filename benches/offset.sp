@@ -16,6 +16,8 @@
 .param nclk  = 54
 
 * ---- Inputs ---------------------------------------------------------------
+.param vicm  = 0.9
+
 * With tone = 1 a 1.0 Vpp differential sine runs through the whole trim
 * search and is cut at its 37th zero crossing, after the last decision, so
 * the trimmed offset is again read with both inputs at VCM.
@@ -24,8 +26,8 @@
 .param tcut  = {tclk + 51*per}
 .param fin   = {37/(2*(tcut - tclk))}
 
-bsrcp   srcp    0  V = 0.9 + {tone}*{fs}*sin(2*pi*{fin}*(time - {tclk}))*u(time - {tclk})*u({tcut} - time)
-bsrcn   srcn    0  V = 0.9 - {tone}*{fs}*sin(2*pi*{fin}*(time - {tclk}))*u(time - {tclk})*u({tcut} - time)
+bsrcp   srcp    0  V = {vicm} + {tone}*{fs}*sin(2*pi*{fin}*(time - {tclk}))*u(time - {tclk})*u({tcut} - time)
+bsrcn   srcn    0  V = {vicm} - {tone}*{fs}*sin(2*pi*{fin}*(time - {tclk}))*u(time - {tclk})*u({tcut} - time)
 
 .include harness.sp
 
@@ -38,7 +40,9 @@ bsrcn   srcn    0  V = 0.9 - {tone}*{fs}*sin(2*pi*{fin}*(time - {tclk}))*u(time 
 .csparam tfinal  = {tclk + nclk*per}
 .save v(voutp) v(voutn) v(ready) v(vdd) v(stress)
 
-.csparam tmax = {per/100}
+* A step limit of a 25th of a clock gave the same offsets to 0.3 uV as a
+* 100th (ss_hot, fast range, mismatch sample 3) at four fifths of the time.
+.csparam tmax = {per/25}
 
 .control
 tran 0.2n $&tfinal 0 $&tmax

@@ -2,20 +2,26 @@
 *
 * rst_n stays low, so the trim logic holds the middle code and the hold runs
 * normally. -FS, +FS and +FS are sampled after the CMFB has settled, and the
-* last sample is held for 2 us as the reference.
+* last sample is held for 2 us as the reference. A 20 mV sample ahead of
+* them is for the chip model's small-step check.
 
 .param per   = {200n*fast + 1u*(1-fast)}
 .param tramp = 1u
 .param tclk  = 100n
 .param trst  = 1
 .param nclk  = 18
+.param vicm  = 0.9
 .param fs    = 0.25
 .param kneg  = {nclk-3}
+.param small = 0.01
+.param tin0  = {tclk + (kneg-2)*per + per/2 + 20n}
 .param tin1  = {tclk + (kneg-1)*per + per/2 + 20n}
 .param tin2  = {tclk + kneg*per + per/2 + 20n}
 
-vsrcp   srcp    0  PWL(0 0.9 {tin1} 0.9 {tin1+0.5n} {0.9-fs} {tin2} {0.9-fs} {tin2+0.5n} {0.9+fs})
-vsrcn   srcn    0  PWL(0 0.9 {tin1} 0.9 {tin1+0.5n} {0.9+fs} {tin2} {0.9+fs} {tin2+0.5n} {0.9-fs})
+vsrcp   srcp    0  PWL(0 {vicm} {tin0} {vicm} {tin0+0.5n} {vicm+small} {tin1} {vicm+small}
++                      {tin1+0.5n} {vicm-fs} {tin2} {vicm-fs} {tin2+0.5n} {vicm+fs})
+vsrcn   srcn    0  PWL(0 {vicm} {tin0} {vicm} {tin0+0.5n} {vicm-small} {tin1} {vicm-small}
++                      {tin1+0.5n} {vicm+fs} {tin2} {vicm+fs} {tin2+0.5n} {vicm-fs})
 
 .include harness.sp
 

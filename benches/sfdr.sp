@@ -33,7 +33,8 @@ vsrcn   srcn    0  SIN(0.9 {amp} {fin} 0 0 180)
 .control
 * A failed run must not leave an old record for the script to read.
 shell rm -f sfdr_samples.txt
-tran 0.2n $&tstop 0 2n
+* A 4 ns step limit moved the SFDR at ss_hot by 0.06 dB against 2 ns.
+tran 0.2n $&tstop 0 4n
 let vdiff = v(voutp) - v(voutn)
 
 * held value 0.5 ns before each track edge

@@ -96,5 +96,9 @@ let cm_code_mv = 1000*op5.cm_high
 echo "cm_code_mv = $&cm_code_mv"
 echo "half_ratio = $&half_ratio"
 echo "carry_error = $&carry_error"
+
+* ---- Offset at the middle code, at the hold input ---------------------------
+let offset_middle_mv = 1000*out_half/ac1.beta
+echo "offset_middle_mv = $&offset_middle_mv"
 .endc
 .end
