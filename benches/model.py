@@ -104,11 +104,14 @@ def printed(output, name, source):
 
 # ---- Block runs ------------------------------------------------------------------
 
-# The settling deck's lead-in only lets the CMFB settle from power-up, and
-# every figure taken here is differential. Ten clocks instead of 18 moved the
-# held value by less than 1 uV at ss_cold and ss_hot in the slow range, at
-# half the run time, while the output common mode was still 1 mV from its
-# end.
+# The settling deck's lead-in lets the CMFB settle from power-up, which
+# takes clocks rather than time once the 1 us supply ramp is over. The slow
+# range runs ten clocks instead of 18: they moved the held value by less
+# than 1 uV at ss_cold and ss_hot, at half the run time. The fast range
+# keeps all 18, because at ten its 20 mV sample came one clock after the
+# ramp, with the output common mode still 160 mV high and settling slowly
+# through the hold.
+LEAD_IN = {True: 18, False: 10}
 SETTLING_EXTRA = """
 .save v(xdut.flip) v(clk)
 .control
@@ -129,9 +132,10 @@ wrdata loop_gain.txt tloop
 """
 
 
-def settling_run(root, environment, folder):
+def settling_run(root, environment, folder, fast):
     deck = root / "benches" / "settling.sp"
-    output = run_ngspice("settling", compose(deck, root, environment, {"nclk": 10}, SETTLING_EXTRA), folder)
+    output = run_ngspice("settling", compose(deck, root, environment, {"nclk": LEAD_IN[fast]},
+                                             SETTLING_EXTRA), folder)
     time, vdiff, flip, clk = measure.read_columns(folder / "settling_wave.txt", 4)
     return {
         "time": time, "vdiff": vdiff, "flip": flip, "clk": clk,
@@ -154,10 +158,12 @@ def trimdac_run(root, environment, folder):
 
 
 # ---- Step timing -------------------------------------------------------------------
-# The settling deck's clock and samples, with nclk = 10: -FS, +FS and +FS at
-# clocks 7 to 9, the 20 mV sample at clock 6, and the last sample held 2 us.
+# The settling deck's clock and samples: -FS, +FS and +FS at its last three
+# clocks, the 20 mV sample at the clock before them, and the last sample
+# held 2 us.
 
-def timing(fast, nclk=10):
+def timing(fast):
+    nclk = LEAD_IN[fast]
     period = 200e-9 if fast else 1e-6
     tclk = 100e-9
     return {
@@ -194,7 +200,8 @@ def model_run(root, folder, fast, parameters, supply):
     if compile_status.returncode != 0:
         raise BenchError(f"iverilog failed:\n{compile_status.stderr}")
     arguments = [f"+{prefix}{name}={value:.9g}" for name, value in parameters.items()]
-    arguments += [f"+fast={int(fast)}", f"+vdd={supply:g}", "+wave=model_wave.txt"]
+    arguments += [f"+fast={int(fast)}", f"+vdd={supply:g}", f"+nclk={LEAD_IN[fast]}",
+                  "+wave=model_wave.txt"]
     result = subprocess.run(["vvp", "-n", str(binary), *arguments], cwd=folder,
                             capture_output=True, text=True)
     (folder / "model.log").write_text(result.stdout + result.stderr)
@@ -216,7 +223,7 @@ def parameters_of(root, environment, folder, fast, supply):
     fit_unity, pole2, pole3, fit_db, fit_deg = measure.fit_loop(frequency, loop, unity / 10, 3 * unity)
 
     steps = timing(fast)
-    wave = settling_run(root, environment, folder)
+    wave = settling_run(root, environment, folder, fast)
     time, vdiff = wave["time"], wave["vdiff"]
     flips = [measure.rising_crossing(time, wave["flip"], supply / 2, steps[key])
              for key in ("small_fall", "large_fall")]

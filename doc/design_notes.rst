@@ -262,3 +262,68 @@ faults`` of the patched copy, stopped after its own start-up runs, the
 start-up bench read -210 to -568 mV of common-mode error at the four corners
 (extracted core) against 25 mV, and the clean-clone CI run of commit f3724c5
 reported the fault caught.
+
+18. Model bench lead-in too short in the fast range
+----------------------------------------------------
+
+The model bench first ran the settling deck with ten clocks instead of its
+18 in both ranges, which halves the run, after a check in the slow range
+alone. In the fast range the supply ramp covers the first five clocks, so
+the 20 mV sample then came one clock after it, with the output common mode
+160 mV above VCM and still settling through the hold. The transistors'
+20 mV step read 10 % slower than the model's at ss_cold (``signoff sim
+signoff/overhold.toml model`` on the working tree of commit 220f370, run
+folder build/model_dev/all1, extracted core). The fast range now keeps the
+deck's 18 clocks, and only the slow range, where the ramp covers one clock,
+runs ten.
+
+19. Model settling time at ss_cold in the fast range
+----------------------------------------------------
+
+The model follows the plan: a dominant pole and two non-dominant poles
+fitted to the loop bench's loop gain from a tenth of crossover to three
+times it, a tanh input stage between the slew rate and that loop, and the
+charge-sharing jump at the flip edge. Against the transistors (whole hold,
+extracted core) its settling time to 0.5 mV is within 5 % in the slow range
+at every corner, and within 8 % in the fast range at tt, ss_hot and ff_cold,
+but 21 % short at ss_cold in the fast range, against the specification's
+15 %. The runs are ``signoff sim signoff/overhold.toml model`` on the working
+tree of commit 220f370 (build/model_dev/all1 for the slow range, and
+build/model_dev/n18 for ss_cold and ss_hot in the fast range with the lead-in
+of section 18).
+
+At ss_cold the transistors' error, once below about 1 % of the step, decays
+with a time constant of 3 to 4 ns after the 20 mV step and after the
+full-scale one, while the slowest closed-loop pole of the fitted loop lies
+near 1.2 ns. The fit matches the measured loop gain within 0.7 dB and 4
+degrees over its band. With the outputs held 0.5 V apart the loop's
+unity-gain frequency drops by only 3 %, so the swing does not explain the
+tail. The same tail appears with the schematic core (21 % short), so it is
+not a layout effect. The CMFB control node, the OTA's tail node and the
+sinks recover from the common-mode kick at the flip edge with a similar
+time constant, which points to a common-mode path that the differential
+loop gain cannot show. The tail costs nothing at the end of the hold (the
+settling rows read a few microvolts), but the model cannot reproduce it
+from its block figures.
+
+Three attempts are recorded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Model against transistors, fast range, ss_cold
+     - Run
+   * - Ten-clock lead-in, jump at the end of the charge sharing
+     - -23.6 %
+     - build/model_dev/all1
+   * - The deck's 18 clocks in the fast range (section 18)
+     - -21.5 %
+     - build/model_dev/n18
+   * - A zero, or a pole-zero doublet, added to the fit over the same band,
+       the model's equations integrated in Python on the same parameters
+     - -16 % with the zero; the doublet fits did not settle on one answer
+       and put the model 38 % long
+     - build/model_dev/n18, outside the bench
+
+The model_fast row therefore stays in signoff/pending with its figure.

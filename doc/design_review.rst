@@ -12,7 +12,7 @@ The plan was reviewed before design work by readers who saw only the
 specification and the plan. They worked concrete cases by hand, and each
 finding below names the failing case, the fix and the test or run that covers
 it. A second reading of the plan added cases S1 to S3. The Covered column says
-whether that coverage exists and runs in CI today or is still to come.
+whether that coverage runs in CI or was run once outside it.
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +50,10 @@ whether that coverage exists and runs in CI today or is still to come.
        against the same sample after 2 us.
      - Runs in CI: loop, cmfb, noise and ota_loop print op_error_mv and an
        own row holds it to 10 mV; the measurement and the held-value error
-       have known-answer tests in tests/test_measure.py. The slow-settling planted case is still to
-       come with the chip model.
+       have known-answer tests in tests/test_measure.py, among them a
+       planted slow-settling case (held_slow) whose second sample is
+       still 0.8 mV short at the end of its hold and is read as such
+       against its value 2 us later.
    * - R4
      - high
      - The DAC's standing 31.5 units per folding node move the CMFB control
@@ -75,8 +77,11 @@ whether that coverage exists and runs in CI today or is still to come.
        and the bit counter a cycle apart.
      - trim_sar synchronizes rst_n (asynchronous assertion, synchronous
        release).
-     - Run once outside CI: an Icarus bench with the release at 16 phases of
-       the clock. The logic bench and flow rows in CI are still to come.
+     - Runs in CI: the logic bench (logic_bench row) releases rst_n at 24
+       phases of the clock, 0.1 ns either side of both edges among them,
+       asserts it again at each clock edge of a search and checks the
+       next search, the final code and the 41 clock edges to ready. The
+       flow rows include recovery and removal in their slack.
    * - R7
      - medium
      - The input bootstrap at ff_cold raised its gate 1.9 V above the far
@@ -91,7 +96,8 @@ whether that coverage exists and runs in CI today or is still to come.
      - medium
      - Near 65 degrees of phase margin settling time jumps 23 % a degree.
      - The loop is designed well clear of 65 degrees.
-     - Runs in CI: loop_pm rows. The model rows are still to come.
+     - Runs in CI: loop_pm rows (72.8 to 80.8 degrees), and the model rows,
+       whose model carries the loop's two non-dominant poles.
    * - R9
      - medium
      - At 125 C the sampled noise alone is 93 uV, so the 150 uV stretch
@@ -139,8 +145,7 @@ The first cut was reviewed after it ran, by reading its netlists and
 waveforms and running cases that its benches left out (F1 to F5). The plan's
 sections on the drawn core, the chip model, the logic and the flow were then
 reviewed by one reader who saw only the specification and the plan (D1 to
-D5). The rows below are those whose fixes are built. D2 and D4 concern the
-chip model and are not built yet.
+D5).
 
 .. list-table::
    :header-rows: 1
@@ -206,12 +211,40 @@ chip model and are not built yet.
      - ctrl is labelled on metal in the top cell of the layout.
      - Runs in CI: the cmfb_pm, cmfb_op and loop_op rows of
        signoff/overhold.toml on the extracted core.
+   * - D2
+     - high
+     - A hard slew limit and one non-dominant pole set from crossover and
+       phase margin put the model's settling time 22 to 30 % away from
+       the transistors', and the model lacked the charge-sharing jump at
+       the flip edge.
+     - The model's linear part is fitted to the loop bench's loop gain
+       from a tenth of crossover to three times it, with two
+       non-dominant poles. A tanh input stage hands slewing over to
+       linear settling with a continuous slope, and the output jumps by
+       the charge sharing measured on the transistors, at the time where
+       it ends. A 20 mV step checks the linear part.
+     - Runs in CI: the model_fast and model_slow rows at every corner,
+       with the 20 mV step's error printed beside them. The slow range
+       is within 5 %. The fast range misses at ss_cold, where the
+       transistors have a slow tail that the loop gain does not show
+       (design notes, section 19), and stays in signoff/pending.
    * - D3
      - high
      - A row on +0.5 or on the magnitude of the half-step ratio passes a
        half element of the wrong sign or on the wrong node.
      - The signed ratio is held to -0.5 within 0.05.
      - Runs in CI: the trim_half row, with known-answer tests of both signs.
+   * - D4
+     - medium
+     - Rerunning the offset and settling decks at eight corner and range
+       pairs for the model, and a second copy of the settling rows in the
+       core's own configuration, add about 40 CPU-minutes.
+     - The settling rows run once, in signoff/overhold.toml on the
+       extracted core. The model bench runs the settling deck once, the
+       loop deck with a four-clock lead-in and the trim DAC deck, and no
+       offset deck.
+     - The CPU time of each bench, the model bench's included, is
+       recorded in the README from the CI run.
    * - D5
      - medium
      - Carry and half-step errors within their budgets still leave 0.85 of

@@ -36,6 +36,7 @@ def two_pole_margin(a0, f1, f2):
     ("held_a_worst", 1.0),   # A is the worse of the two
     ("held_b_worst", 0.7),   # B is the worse of the two
     ("held_a_low", 1.0),     # an error below the final value counts the same
+    ("held_slow", 0.797),    # B still settling at its own end, read against 2 us later
 ])
 def test_held_error(case, expected):
     assert run(case)["settle_error_mv"] == pytest.approx(expected, abs=0.005)
