@@ -35,7 +35,7 @@ GDS     = build/layout/ota.gds
 MC_RUN  = build/mc/$(CORNER)_$(RANGE)$(if $(SAMPLES),_$(SAMPLES))
 CROSSING_LIMITS = signoff/overhold.limits.toml signoff/overhold.toml benches/crossings.toml
 
-.PHONY: all build venv sim corners crossings mc test layout layout-plot drc lvs pex input-cm trim-bench sta model-check datasheet clean
+.PHONY: all build venv sim corners crossings mc test layout layout-plot drc lvs pex input-cm trim-bench sta model-check model-records datasheet clean
 
 all: build
 
@@ -133,33 +133,94 @@ pex: layout build venv
 
 # ---- Input common-mode range ---------------------------------------------------
 
-input-cm:
-	@echo "make $@: not built yet" >&2
-	@exit 1
+INPUT_CM         := 0.8 1.0
+INPUT_CM_CORNERS := tt ss_cold
+INPUT_CM_LIMITS  := signoff/overhold.limits.toml signoff/overhold.toml
+
+# Settling and the offset rows' six fixed-seed samples, both ranges, at each
+# input common mode and corner, outside CI. Every run goes ahead and a miss
+# in any of them fails the target at the end.
+input-cm: build venv layout
+	status=0; \
+	for vicm in $(INPUT_CM); do \
+	  for corner in $(INPUT_CM_CORNERS); do \
+	    run=build/input_cm/$${corner}_$$vicm; \
+	    $(SIM) settling --corner $$corner --at vicm=$$vicm --samples 0 -j 2 \
+	      --out $$run/settling || status=1; \
+	    $(PYTHON) scripts/mc_summary.py --by-corner $$run/settling $(INPUT_CM_LIMITS) \
+	      > $$run/settling.rst || status=1; \
+	    $(SIM) offset --corner $$corner --at vicm=$$vicm -j 2 \
+	      --out $$run/offset || status=1; \
+	    $(PYTHON) scripts/mc_summary.py $$run/offset $(INPUT_CM_LIMITS) \
+	      > $$run/offset.rst || status=1; \
+	  done; \
+	done; \
+	exit $$status
 
 # ---- Chip model -------------------------------------------------------------
 
-model-check:
-	@echo "make $@: not built yet; see signoff/pending" >&2
-	@exit 1
+# The model bench at one corner and range: block runs, the model in Icarus
+# and the settling-time comparison.
+model-check: build venv layout
+	$(SIM) model --corner $(CORNER) --at fast=$(FAST) --out build/model/$(CORNER)_$(RANGE)
+
+# Records too long for CI, from the model with the parameters of the model
+# bench at CORNER and RANGE: a 4096-point coherent SFDR record and the trim
+# search over the whole offset range (doc/model_records.rst).
+model-records: model-check
+	$(PYTHON) scripts/model_records.py $(wildcard build/model/$(CORNER)_$(RANGE)/spec/model/*/model_parameters.txt) \
+	  --run "make model-check CORNER=$(CORNER) RANGE=$(RANGE) at commit $$(git rev-parse --short HEAD)" \
+	  $(if $(filter slow,$(RANGE)),--slow) --work build/model/records
 
 # ---- Trim logic -------------------------------------------------------------
 
+# The logic bench and the reset test as sign-off runs them; a figure above
+# zero fails the target.
+LOGIC_RUN = build/logic
+
 trim-bench:
-	@echo "make $@: not built yet; see signoff/pending" >&2
-	@exit 1
+	mkdir -p $(LOGIC_RUN)
+	python3 benches/logic.py --work $(LOGIC_RUN) > $(LOGIC_RUN)/figures.txt; \
+	status=$$?; cat $(LOGIC_RUN)/figures.txt; test $$status -eq 0
+	@grep -qx 'failures = 0' $(LOGIC_RUN)/figures.txt && \
+	  grep -qx 'unknown_outputs = 0' $(LOGIC_RUN)/figures.txt || \
+	  { echo "make $@: the logic bench or the reset test has failures" >&2; exit 1; }
 
 # ---- Flow -------------------------------------------------------------------
 
+CLOCK_PERIOD ?= 200
+STA_PERIODS  ?= 10 8 6 5 4.5 4 3
+FLOW_RUN      = python3 flow/run.py --cores 2
+
+.PHONY: sta-sweep
+
 sta:
-	@echo "make $@: not built yet; see signoff/pending" >&2
-	@exit 1
+	$(FLOW_RUN) --period $(CLOCK_PERIOD) --work build/flow
+
+# Each period runs in its own folder, and a failed run does not stop the
+# sweep. The verdict of every period is repeated at the end.
+sta-sweep:
+	mkdir -p build/flow/sweep
+	status=0; rm -f build/flow/sweep/summary.txt; \
+	for period in $(STA_PERIODS); do \
+	  echo "---- $$period ns ----"; \
+	  if $(FLOW_RUN) --period $$period --work build/flow/sweep/$$period > build/flow/sweep/$$period.txt; then \
+	    grep '^period' build/flow/sweep/$$period.txt >> build/flow/sweep/summary.txt; \
+	  else \
+	    echo "period $$period ns: flow or timing failed" >> build/flow/sweep/summary.txt; status=1; \
+	  fi; \
+	  cat build/flow/sweep/$$period.txt; \
+	done; \
+	echo "---- sweep ----"; \
+	cat build/flow/sweep/summary.txt; \
+	exit $$status
 
 # ---- Datasheet --------------------------------------------------------------
 
-datasheet:
-	@echo "make $@: not built yet; see signoff/pending" >&2
-	@exit 1
+# The last sign-off run, as make test leaves it. The script stops with a
+# message when a run folder or one of its files is missing.
+datasheet: venv
+	$(PYTHON) scripts/datasheet.py build/signoff/overhold build/signoff/ota
 
 clean:
 	rm -rf build

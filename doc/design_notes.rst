@@ -295,16 +295,19 @@ of section 18).
 At ss_cold the transistors' error, once below about 1 % of the step, decays
 with a time constant of 3 to 4 ns after the 20 mV step and after the
 full-scale one, while the slowest closed-loop pole of the fitted loop lies
-near 1.2 ns. The fit matches the measured loop gain within 0.7 dB and 4
-degrees over its band. With the outputs held 0.5 V apart the loop's
-unity-gain frequency drops by only 3 %, so the swing does not explain the
-tail. The same tail appears with the schematic core (21 % short), so it is
-not a layout effect. The CMFB control node, the OTA's tail node and the
-sinks recover from the common-mode kick at the flip edge with a similar
-time constant, which points to a common-mode path that the differential
-loop gain cannot show. The tail costs nothing at the end of the hold (the
-settling rows read a few microvolts), but the model cannot reproduce it
-from its block figures.
+near 1.2 ns. The tail is in the loop bench's loop gain: the error response
+1/(1 + T) computed from the measured T, taken whole, falls to 8.0e-3 and
+3.2e-3 of the step at 11 and 15 ns, as the transistors' 20 mV step does
+(7.5e-3 and 3.2e-3), while that of the fitted T falls a hundred times
+further. It comes from a pole-zero doublet near 35 to 45 MHz that moves the
+loop gain by less than 0.7 dB and 4 degrees, which the fit with two
+non-dominant poles spreads over its band. The same tail appears with the
+schematic core (21 % short), so it is not a layout effect, and it is not
+the output swing (the unity-gain frequency drops by 3 % with the outputs
+held 0.5 V apart), the input common mode (0.9165 V instead of 0.9 V changed
+nothing) or the bias lines (10 pF on each changed nothing). It costs
+nothing at the end of the hold, where the settling rows read a few
+microvolts.
 
 Three attempts are recorded.
 
@@ -320,10 +323,15 @@ Three attempts are recorded.
    * - The deck's 18 clocks in the fast range (section 18)
      - -21.5 %
      - build/model_dev/n18
-   * - A zero, or a pole-zero doublet, added to the fit over the same band,
-       the model's equations integrated in Python on the same parameters
-     - -16 % with the zero; the doublet fits did not settle on one answer
-       and put the model 38 % long
-     - build/model_dev/n18, outside the bench
+   * - A pole-zero doublet added to the fit over the same band, the model's
+       equations integrated in Python on the same block figures, with the
+       doublet ahead of the input stage, behind the integrator or in the
+       feedback path
+     - 20 mV step within 3 % at every corner, but the full-scale step 12 to
+       28 % long at ss_cold, by where the doublet sits against the slewing
+       stage and by how the fit places it, and 30 % long at ss_cold in the
+       slow range, where the fit put a doublet at 1 MHz outside its band
+     - build/model_dev/n18 and all1, outside the bench
 
-The model_fast row therefore stays in signoff/pending with its figure.
+The doublet fits are not robust enough to adopt, so the model keeps the
+plan's form. The model_fast row therefore stays in signoff/pending with its figure.

@@ -1,0 +1,216 @@
+.. ==========================================================================
+.. flow.rst                 Trim logic through the stock OpenROAD flow
+.. ==========================================================================
+
+Trim logic flow
+===============
+
+1. Implementation
+-----------------
+
+trim_sar is placed and routed by the stock OpenROAD flow (ORFS) of the
+sky130hd platform. flow/run.py runs the flow with flow/config.mk and the
+constraints in flow/trim_sar.sdc, then reads the routed layout with OpenSTA
+and prints five figures. Only trim_sar is synthesized, and the co-simulation
+wrapper in the same source file is left out. ``make sta`` runs the flow at the
+5 MHz clock into build/flow, ``make sta CLOCK_PERIOD=10`` at another period
+in ns, and ``make sta-sweep`` at each period of STA_PERIODS in a folder of
+its own under build/flow/sweep. The sign-off bench flow runs the same script
+on one thread in its own run folder.
+
+The flow repairs the layout and the figures are read at the two corners of
+the kit's Liberty that the table gives. The kit has no view at the specification's 1.7 V and 1.9 V,
+so the slow corner takes the slowest view at 1.60 V, the nearest supply
+below, and the fast corner the fastest view at 1.95 V, the nearest above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Liberty
+     - Supply
+     - Temperature
+   * - slow
+     - sky130_fd_sc_hd__ss_n40C_1v60
+     - 1.60 V
+     - -40 C
+   * - fast
+     - sky130_fd_sc_hd__ff_100C_1v95
+     - 1.95 V
+     - 100 C
+
+A derate of 5 % (0.95 early, 1.05 late) is applied to cells and nets at both
+corners. The clock carries an uncertainty of 0.2 ns for setup and 0.05 ns for
+hold, and the flow repairs to a margin of 0.1 ns for both. The repair after
+clock tree synthesis runs once the SDC has been read again with the tree
+built, so that the port budgets count from the mean clock arrival at the
+registers. The tie cell (conb_1) is padded by one site on each side before
+every legalisation. The flow's own LVS is not run, because it fails as
+installed, so this layout has no LVS check.
+
+2. Constraints
+--------------
+
+The ports are constrained as the table gives. P is the clock period, and
+every port budget counts from the mean clock arrival at the registers. The
+inputs are driven by a sky130_fd_sc_hd__buf_2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Constraint
+     - Reason
+   * - clk
+     - period P, high for the first half
+     - clk is high while the hold tracks
+   * - sign
+     - input delay at most 0.5 P, at least 0
+     - the comparator decides after strobe, and its latch holds sign for a
+       whole clock
+   * - code, half, trim, zero, strobe, ready
+     - output delay at most 0.5 P, at least 0, load 20 fF
+     - the trim DAC, the clock generator and the comparator settle in the
+       second half of the clock
+   * - rst_n
+     - at most 0.5 P to the synchroniser, removal not timed
+     - rst_n is asynchronous, and its release is taken by the two-stage
+       synchroniser inside trim_sar
+
+3. Figures at 5 MHz
+-------------------
+
+The figures are read by OpenSTA from the routed layout with the parasitics
+that OpenRCX extracts in the flow, one corner loaded at a time with the
+derate applied. The extraction has one set of rules, which serves both
+corners. Setup slack is the worst of the setup, recovery and output paths,
+and hold slack the worst of the hold, removal and output paths. The
+routing violations are those that the detailed router leaves after its last
+iteration.
+
+``make sta`` ran from an empty build/flow on commit 32248ae with the working
+tree's flow/ files, and ``signoff sim signoff/overhold.toml flow`` gave the
+same five figures. All are from the extracted layout and meet the
+specification's rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+     - Result
+   * - setup_slack_slow_ns
+     - 97.5206 ns
+     - at least 0
+     - met
+   * - hold_slack_slow_ns
+     - 0.1683 ns
+     - at least 0
+     - met
+   * - setup_slack_fast_ns
+     - 99.2333 ns
+     - at least 0
+     - met
+   * - hold_slack_fast_ns
+     - 0.1089 ns
+     - at least 0
+     - met
+   * - routing_violations
+     - 0
+     - at most 0
+     - met
+
+Setup at 5 MHz is set by the path from sign to the code register, which is
+given half the period. Hold at both corners is set by the removal check of
+the zero register against the release of the synchroniser.
+
+The routed layout holds 134 cells besides 48 tap cells. These are 27
+flip-flops, 85 combinational cells and inverters, 18 buffers added by repair
+and 4 clock buffers. They take 1480 um2, taps included and fill excluded,
+which is 40 % of the 3744 um2 core in a die of 65.34 um by 65.34 um. One flow
+run with its timing took 84 s of wall time and 1.8 CPU-minutes on two threads
+(``make sta``), and 98 s of wall time and 1.7 CPU-minutes on one thread in
+``signoff sim``.
+
+4. Highest clock
+----------------
+
+``make sta-sweep`` ran the flow at each shorter period in the table, on
+commit 32248ae with the working tree's flow/ files, two threads a run and
+9 min 27 s of wall time in all. Each row is a whole flow run at that period,
+read from the extracted layout as above, and the 200 ns row is the
+``make sta`` run of section 3. No run failed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Period
+     - Setup slow
+     - Hold slow
+     - Setup fast
+     - Hold fast
+     - Violations
+     - Result
+   * - 200 ns
+     - 97.5206 ns
+     - 0.1683 ns
+     - 99.2333 ns
+     - 0.1089 ns
+     - 0
+     - met
+   * - 10 ns
+     - 2.4976 ns
+     - 0.1688 ns
+     - 4.2284 ns
+     - 0.1092 ns
+     - 0
+     - met
+   * - 8 ns
+     - 1.5208 ns
+     - 0.1847 ns
+     - 3.2446 ns
+     - 0.1198 ns
+     - 0
+     - met
+   * - 6 ns
+     - 0.6412 ns
+     - 0.1749 ns
+     - 2.2362 ns
+     - 0.1119 ns
+     - 0
+     - met
+   * - 5 ns
+     - 0.2522 ns
+     - 0.1805 ns
+     - 1.7554 ns
+     - 0.1130 ns
+     - 0
+     - met
+   * - 4.5 ns
+     - 0.2430 ns
+     - 0.1806 ns
+     - 1.5353 ns
+     - 0.1155 ns
+     - 0
+     - met
+   * - 4 ns
+     - -0.2694 ns
+     - 0.1658 ns
+     - 1.2956 ns
+     - 0.1149 ns
+     - 0
+     - missed
+   * - 3 ns
+     - -1.2635 ns
+     - 0.4458 ns
+     - 0.7612 ns
+     - 0.1307 ns
+     - 0
+     - missed
+
+The logic closes at 4.5 ns (222 MHz), the shortest period run at which all
+five figures are met. At 4 ns the slow corner misses setup by 0.27 ns on the
+path from the state register through the state decode to the ready
+register, while the fast corner still closes. Periods between 4 and 4.5 ns
+were not run.
