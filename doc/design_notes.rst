@@ -305,7 +305,10 @@ non-dominant poles spreads over its band. The same tail appears with the
 schematic core (21 % short), so it is not a layout effect, and it is not
 the output swing (the unity-gain frequency drops by 3 % with the outputs
 held 0.5 V apart), the input common mode (0.9165 V instead of 0.9 V changed
-nothing) or the bias lines (10 pF on each changed nothing). It costs
+nothing) or the bias lines (10 pF on each changed nothing). In the loop
+bench, 1 uF on the CMFB control node or on each bias line left the doublet
+where it was (42.3 MHz zero, 44.9 MHz pole in a fit with one zero and three
+poles), so it lies in the differential path itself. It costs
 nothing at the end of the hold, where the settling rows read a few
 microvolts.
 
