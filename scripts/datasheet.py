@@ -52,6 +52,8 @@ NETLIST_OF_FIGURE = {
     "flow": "routed layout",
 }
 CSV_NETLIST = {"extracted": "layout"}
+# Commands that simulate no cell are 'configured' in values.csv.
+CELLLESS_COMMANDS = ("logic", "flow")
 
 TRIM_ROWS = ("offset_untrimmed_fast", "offset_untrimmed_slow", "offset_trimmed_fast",
              "offset_trimmed_slow", "offset_tone", "offset_middle", "trim_range", "trim_step",
@@ -179,7 +181,7 @@ def read_values(path):
         if len(cells) != 5:
             raise InputError(f"{path}:{line_number}: {len(cells)} cells, expected 5")
         row, where, text, unit, netlist = cells
-        if netlist not in ("schematic", "layout"):
+        if netlist not in ("schematic", "layout", "configured"):
             raise InputError(f"{path}:{line_number}: netlist '{netlist}'")
         values.append(Value(row, parse_where(where), parse_number(text, f"{path}:{line_number}"), unit,
                             netlist))
@@ -366,7 +368,8 @@ def assemble(rows, table, values):
     for row in rows:
         entry = by_about.pop(row.about, None)
         own = [value for value in values if value.row == row.name]
-        expected = CSV_NETLIST.get(row.netlist, "schematic")
+        expected = ("configured" if row.bench in CELLLESS_COMMANDS
+                    else CSV_NETLIST.get(row.netlist, "schematic"))
         if any(value.netlist != expected for value in own):
             raise InputError(f"row {row.name}: values.csv names a netlist other than '{expected}'")
         summary = summarize(own)

@@ -8,7 +8,7 @@ bootstrapped NMOS switches drives a fully differential folded-cascode OTA,
 whose output common mode is set by a switched-capacitor CMFB built from the
 kit's MIM capacitors. At power-up a successive-approximation search in
 SystemVerilog trims the OTA's offset through a 6-bit current DAC on the
-folding nodes.
+folding nodes. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## 1. Block diagram
 
@@ -158,12 +158,18 @@ of tt, ss_hot, ss_cold, ff_cold and ff_cold_rc.
 | `make mc RANGE=fast CORNER=tt` | the fixed-seed mismatch run of offset before and after trim, six samples as in CI |
 | `make mc SAMPLES=40 CORNER=ss_hot RANGE=slow` | the same with 40 samples, and its mean, sigma, worst and misses per row (doc/mismatch.rst) |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and process ranges (doc/crossings.rst) |
+| `make input-cm` | trimmed offset and settling error with the input common mode at 0.8 and 1.0 V, at tt and ss_cold (doc/input_cm.rst) |
 | `make layout` | draws the core, build/layout/ota.gds, with layout/ota.py |
 | `make drc`, `make lvs` | signoff's KLayout and Magic DRC, and Netgen LVS, of the core |
 | `make pex CORNER=tt` | extracts the core and reruns its loop bench, and the whole hold's settling, CMFB, loop and middle-code offset benches, on it |
 | `make layout-plot` | redraws doc/ota_layout.png from the GDS |
+| `make model-check CORNER=ss_cold RANGE=fast` | the chip model's bench at one corner: loop, settling and trim DAC decks, the model in Icarus, and the settling times of both |
+| `make model-records` | the model with the parameters of `make model-check` on a 4096-point coherent SFDR record and on the trim search over the whole offset range (doc/model_records.rst) |
+| `make trim-bench` | the self-checking trim bench around the model and the reset test of trim_sar, in Icarus |
+| `make sta`, `make sta CLOCK_PERIOD=10` | the stock OpenROAD flow of trim_sar for sky130hd and its setup and hold slack at the slow and fast corners (doc/flow.rst) |
+| `make sta-sweep` | the flow at shorter clock periods, for the highest clock that closes |
+| `make datasheet` | doc/datasheet.rst and its plots from the last sign-off run in build/signoff |
 | `make test` | tests and sign-off, as CI runs them |
-| `make trim-bench sta`, `make model-check`, `make datasheet` | not built yet; they stop with a message |
 
 ## 4. Sign-off
 
@@ -198,13 +204,14 @@ The top-level subcircuit is `overhold` in circuits/overhold.sp.
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written subcircuit a block |
-| rtl/ | trim_sar.sv, the trim state machine |
-| benches/ | ngspice decks, the SFDR script and shared bench parts; benches/measure holds the measurements that the decks include (held-value error, switch stress probe, phase margin, static operating point), each with known-answer tests in tests/test_measure.py |
+| rtl/ | trim_sar.sv, the trim state machine, and overhold_model.sv, the real-number chip model |
+| benches/ | ngspice decks, the SFDR script and shared bench parts; benches/measure holds the measurements that the decks include (held-value error, switch stress probe, phase margin, static operating point), each with known-answer tests in tests/test_measure.py; model.py and model_measure.py are the chip model's bench and its measurements, and logic.py with logic_tb.sv and reset_tb.sv the trim logic's bench |
 | signoff/ | configurations, locked limits, pending list |
 | tests/ | pytest tests, their cases and the planted faults |
 | layout/ | ota.py, the klayout.db script that draws the core |
-| doc/ | design review, design notes, mismatch and crossing records, the layout picture |
-| scripts/ | generator of the results table above, the mismatch summary and the layout picture |
+| flow/ | the ORFS configuration, SDC and script of the trim logic's flow |
+| doc/ | datasheet and its plots, design review, design notes, records of mismatch, crossings, input common mode, the model and the flow, the layout picture |
+| scripts/ | generators of the results table above, the datasheet, the model records, the mismatch summary and the layout picture |
 
 ## 7. Layout
 
@@ -233,3 +240,72 @@ ota` on the layout of commit 4ca8ab7, which the cell still has.
 | Extraction | capacitance only |
 | Clock coupling, each CMFB clock net to inp against inn and to outp against outn | equal to the 0.01 aF that Magic prints, read from build/extracted/ota.spice |
 | Planted fault (one input finger with its gate on the other input) | caught by LVS |
+
+## 8. Chip model
+
+rtl/overhold_model.sv is a real-number model of the whole hold with the top
+level's pins and trim_sar inside it. At the falling clock edge it takes the
+differential input, with the loop's static gain error, plus the offset at
+the present code: the offset at 31.5 codes less the code's distance from
+there times the trim step, the half element included. After the flip edge
+and the charge-sharing time, the output jumps by the charge sharing and then
+follows dy/dt = S tanh(wu e2 / S), where e2 is the error through two
+non-dominant poles, so slewing hands over to linear settling with a
+continuous slope. In trim its comparator reads the sign of the offset at the
+trial code.
+
+The model bench (benches/model.py) takes every parameter from block decks at
+the corner of the comparison, run through signoff's header and netlist with
+the extracted core: the loop gain of the loop deck, fitted from a tenth of
+crossover to three times it; slew rate, charge-sharing jump, gain error and
+the transistors' own settling time from one run of the settling deck; and the
+offset and trim step from the trim DAC deck. It then runs the model in Icarus
+on the same steps and prints both settling times to 0.5 mV, from the flip
+edge to the last entry into the band, for the full-scale step and for a
+20 mV one.
+
+The table gives the model's settling time against the transistors' in the
+CI run named in section 2 (model against the whole hold with the extracted
+core).
+
+| Corner | Fast range, transistors / model | Error | Slow range, transistors / model | Error |
+|---|---|---|---|---|
+| tt | 15.20 / 14.26 ns | -6.2 % | 57.48 / 56.36 ns | -1.9 % |
+| ss_hot | 20.72 / 19.08 ns | -7.9 % | 70.34 / 70.30 ns | -0.1 % |
+| ss_cold | 18.25 / 14.34 ns | -21.5 %, missed | 68.34 / 65.31 ns | -4.4 % |
+| ff_cold | 11.47 / 10.99 ns | -4.2 % | 48.80 / 47.40 ns | -2.9 % |
+
+At ss_cold in the fast range the transistors' error below about 1 % of the
+step decays with a 3 to 4 ns time constant, from a pole-zero doublet near 40
+MHz in the loop gain that the fit with two non-dominant poles does not carry.
+The row stays in signoff/pending with its figure, and the analysis and three
+attempts are in the design notes, section 19. `make model-records` runs the
+model on a 4096-point coherent SFDR record and on the trim search over the
+whole offset range (doc/model_records.rst).
+
+## 9. Trim logic and flow
+
+The logic bench (benches/logic_tb.sv) runs trim_sar around the chip model in
+Icarus: 290 searches over fixed-seed offsets beyond both ends of the trim
+range and steps of 0.5 to 0.8 mV in both ranges, rst_n released at 24 phases
+of the clock and asserted again at each clock edge of a search, with the
+final code, the 41 clock edges from the release to ready and every output
+checked. The reset test (benches/reset_tb.sv) counts outputs of trim_sar that
+are unknown after rst_n falls, with the clock running and stopped. Both read
+zero in CI, and the planted fault (the sign read inverted at the last bit)
+makes every search of the logic bench fail.
+
+flow/run.py takes trim_sar through the stock OpenROAD flow for sky130hd at
+5 MHz, with the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, 100 C)
+Liberty and a 5 % derate, and reads the routed layout with OpenSTA one
+corner at a time.
+
+| Figure | Slow | Fast |
+|---|---|---|
+| Setup slack, recovery included | 97.52 ns | 99.23 ns |
+| Hold slack, removal included | 0.168 ns | 0.109 ns |
+| Detailed-routing violations | 0 | |
+
+The logic closes up to a 4.5 ns clock (222 MHz) and misses at 4 ns
+(doc/flow.rst). The flow's own LVS is not run, because it fails as
+installed, so the routed logic has no LVS check here.
