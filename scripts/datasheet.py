@@ -701,10 +701,11 @@ def list_table_rows(lines, index, path):
             continue
         if not line.startswith("  "):
             break
-        if stripped.startswith("* - "):
-            rows.append([stripped[4:].strip()])
-        elif stripped.startswith("- ") and rows:
-            rows[-1].append(stripped[2:].strip())
+        if stripped.startswith("* - ") or stripped == "* -":
+            rows.append([stripped[3:].strip()])
+        elif (stripped.startswith("- ") or stripped == "-") and rows:
+            # a lone dash is an empty cell
+            rows[-1].append(stripped[1:].strip())
         elif rows:
             rows[-1][-1] += " " + stripped
         else:
@@ -1056,6 +1057,10 @@ def write_document(inputs, out):
                   ["Temperature", f"{min(temperatures):g} to {max(temperatures):g} C, "
                                   f"{typical['temp']:g} C typical"]]
     conditions += [list(condition) for condition in CONDITIONS]
+    if (inputs.docs / "input_cm.rst").exists():
+        # the range itself is measured, and its record is copied below
+        conditions = [[name, "0.8 to 1.0 V, 0.9 V typical (measured, see below)"]
+                      if name == "Input common mode" else [name, value] for name, value in conditions]
     document.table(["Condition", "Value"], conditions, widths=[40, 40])
     document.text("The sign-off corners are listed below. Slow corners take high resistance and "
                   "capacitance and the fast one low. Only the switch stress rows take ff_cold_rc.")

@@ -41,10 +41,10 @@ def render(tables, run_name):
            "transistors, which the status column calls 'on the schematic'. The block benches of the "
            "bootstrapped switch, clock generator, comparator and trim logic hold no core and are "
            "schematic alone, and the core's own loop row simulates its extracted layout alone. The "
-           "model rows compare the SystemVerilog chip model with those transistors, the logic rows "
-           "run the RTL in Icarus (around the model for the trim bench), and the flow rows time the "
-           "trim logic's routed layout from the stock OpenROAD flow, though the status column says "
-           "'on the schematic' for them too. A blank figure is a row that the run did not measure.", "",
+           "model rows compare the SystemVerilog chip model with those transistors, though their "
+           "status also says 'on the schematic'. The logic rows run the RTL in Icarus (around the "
+           "model for the trim bench), and the flow rows time the trim logic's routed layout from "
+           "the stock OpenROAD flow. A blank figure is a row that the run did not measure.", "",
            "| " + " | ".join(COLUMNS) + " |",
            "|" + "---|" * len(COLUMNS)]
     for path in tables:

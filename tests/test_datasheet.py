@@ -267,3 +267,11 @@ def test_run_folders_of_a_range_given_on_the_command_line(tmp_path):
     shutil.copytree(RUN / "spec" / "model" / "tt_fast_0", tmp_path / "tt_fast_0.0")
     (tmp_path / "tt_fast_1_tone_1").mkdir()
     assert set(datasheet.run_folders(tmp_path)) == {("tt", 1, None), ("tt", 0, None)}
+
+
+def test_list_table_with_an_empty_cell():
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - Parameter", "     - Min", "     - Typ",
+             "   * - VCM", "     -", "     - 0.9", ""]
+    rows, _ = datasheet.list_table_rows(lines, 1, "case")
+    assert rows == [["Parameter", "Min", "Typ"], ["VCM", "", "0.9"]]
