@@ -17,36 +17,13 @@ module model_sfdr_tb;
   int    fast_range;
   string record;
 
-  real  vinp;
-  real  vinn;
-  real  voutp;
-  real  voutn;
-  real  vcm;
-  real  ibias;
-  real  vdd;
-  real  vss;
-  logic clk;
-  logic rst_n;
-  logic fast;
-  logic ready;
+  real  vinp, vinn, voutp, voutn, vcm, ibias, vdd, vss;
+  logic clk, rst_n, fast, ready;
 
   integer stream;
   real    start;
 
-  overhold_model dut (
-    .vinp  (vinp),
-    .vinn  (vinn),
-    .voutp (voutp),
-    .voutn (voutn),
-    .vcm   (vcm),
-    .ibias (ibias),
-    .clk   (clk),
-    .rst_n (rst_n),
-    .fast  (fast),
-    .ready (ready),
-    .vdd   (vdd),
-    .vss   (vss)
-  );
+  overhold_model dut (.*);
 
   // ---- Input ---------------------------------------------------------------------
   // A sine at signal_bin of the record, updated every 0.5 ns; the hold

@@ -14,38 +14,15 @@ module model_trim_tb;
   int    fast_range;
   string record;
 
-  real  vinp;
-  real  vinn;
-  real  voutp;
-  real  voutn;
-  real  vcm;
-  real  ibias;
-  real  vdd;
-  real  vss;
-  logic clk;
-  logic rst_n;
-  logic fast;
-  logic ready;
+  real  vinp, vinn, voutp, voutn, vcm, ibias, vdd, vss;
+  logic clk, rst_n, fast, ready;
 
   integer stream;
   int     range;
   int     cycles;
   real    untrimmed;
 
-  overhold_model dut (
-    .vinp  (vinp),
-    .vinn  (vinn),
-    .voutp (voutp),
-    .voutn (voutn),
-    .vcm   (vcm),
-    .ibias (ibias),
-    .clk   (clk),
-    .rst_n (rst_n),
-    .fast  (fast),
-    .ready (ready),
-    .vdd   (vdd),
-    .vss   (vss)
-  );
+  overhold_model dut (.*);
 
   always #(period / 2) clk = !clk;
 
