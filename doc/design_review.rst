@@ -225,9 +225,11 @@ D5).
        it ends. A 20 mV step checks the linear part.
      - Runs in CI: the model_fast and model_slow rows at every corner,
        with the 20 mV step's error printed beside them. The slow range
-       is within 5 %. The fast range misses at ss_cold, where the
-       transistors have a slow tail that the loop gain does not show
-       (design notes, section 19), and stays in signoff/pending.
+       is within 5 %. The fast range misses at ss_cold (21.5 % short),
+       where a pole-zero doublet near 40 MHz in the loop gain gives the
+       transistors a slow tail that the fit with two non-dominant poles
+       does not carry (design notes, section 19), and the row stays in
+       signoff/pending.
    * - D3
      - high
      - A row on +0.5 or on the magnitude of the half-step ratio passes a
