@@ -96,7 +96,10 @@ fast range at ss_cold, which is the one row in signoff/pending (section 8),
 and all four planted faults were caught. `signoff run --release`, run on
 the same clone after CI, gave SIGNOFF PASS for signoff/ota.toml and SIGNOFF
 FAIL for signoff/overhold.toml, whose release bars fail the open model row.
-No release is cut while that row stands.
+No release is cut while that row stands. A second clean-clone CI run, of
+commit 97c6cad, which adds only a tidier declaration of the model's nets in
+its testbenches and these documents, gave the same verdicts and the same
+figure in every row, in 27 minutes 42 s.
 
 The noise row is a stretch goal of the specification and is missed in that
 run: 242 uV at ss_hot in the fast range against 150 uV (170 uV at best); the
