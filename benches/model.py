@@ -9,8 +9,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import model_measure as measure  # noqa: E402
@@ -67,8 +65,8 @@ def kit_cells(text):
 def compose(deck, root, environment, params=None, extra=""):
     """The bench deck with its includes in line, after signoff's header and
     netlist, with some of its .param lines replaced and lines added."""
-    text = "\n".join(flatten(deck, root)[1:])
-    title = Path(deck).read_text().splitlines()[0]
+    title, *body = flatten(deck, root)
+    text = "\n".join(body)
     for name, value in (params or {}).items():
         text, count = re.subn(rf"^\.param\s+{name}\s*=.*$", f".param {name} = {value}",
                               text, flags=re.MULTILINE)

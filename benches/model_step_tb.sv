@@ -53,7 +53,7 @@ module model_step_tb;
     tclk       = 100.0;
     nclk       = 10;
     full_scale = 0.5;
-    small_step      = 0.02;
+    small_step = 0.02;
     supply     = 1.8;
     fast_range = 1;
     wave       = "model_wave.txt";

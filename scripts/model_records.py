@@ -122,6 +122,15 @@ def plusargs(parameters, fast):
 
 # ---- Record ------------------------------------------------------------------
 
+def list_table(header, rows):
+    """An RST list-table with a header row."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
 def document(run, parameters_path, fast, sfdr_figures, trim):
     worst_untrimmed, worst_code, worst_trimmed = trim["worst"]
     lines = [
@@ -140,18 +149,11 @@ def document(run, parameters_path, fast, sfdr_figures, trim):
         f"The model held a 1.0 Vpp differential sine at bin {SIGNAL_BIN} of a {POINTS}-point "
         "coherent record, each sample read 0.5 ns before the next track edge, with the middle code.",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Figure",
-        "     - Value",
-        f"   * - SFDR",
-        f"     - {sfdr_figures['sfdr_db']:.1f} dB",
-        f"   * - Largest spur",
-        f"     - bin {sfdr_figures['spur_bin']}",
-        f"   * - Signal amplitude",
-        f"     - {sfdr_figures['signal_v']:.5f} V",
-        "",
+        *list_table(["Figure", "Value"], [
+            ["SFDR", f"{sfdr_figures['sfdr_db']:.1f} dB"],
+            ["Largest spur", f"bin {sfdr_figures['spur_bin']}"],
+            ["Signal amplitude", f"{sfdr_figures['signal_v']:.5f} V"],
+        ]),
         "The model's hold is linear apart from the slewing of its input stage, which has settled "
         "long before each sample is read, so this record bounds what the model can show and says "
         "nothing about the transistors' distortion. The specification's SFDR rows are judged on "
@@ -164,33 +166,26 @@ def document(run, parameters_path, fast, sfdr_figures, trim):
         f"in steps of {trim['rows'][1][0] - trim['rows'][0][0]:.2f} mV was trimmed by its own search, "
         f"with a trim step of {trim['step_mv']:.4f} mV and a half element of {trim['half_ratio']:.4f} steps.",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Figure",
-        "     - Value",
-        "   * - Searches",
-        f"     - {trim['searches']}",
-        "   * - Untrimmed offsets trimmed to within 1 mV",
-        f"     - {trim['covered_low']:.2f} to {trim['covered_high']:.2f} mV",
-        "   * - Worst trimmed offset",
-        f"     - {worst_trimmed:.4f} mV (untrimmed {worst_untrimmed:.2f} mV, code {worst_code})",
-        "   * - Searches that missed",
-        f"     - {len(trim['misses'])}",
-        "",
+        *list_table(["Figure", "Value"], [
+            ["Searches", trim["searches"]],
+            ["Untrimmed offsets trimmed to within 1 mV",
+             f"{trim['covered_low']:.2f} to {trim['covered_high']:.2f} mV"],
+            ["Worst trimmed offset",
+             f"{worst_trimmed:.4f} mV (untrimmed {worst_untrimmed:.2f} mV, code {worst_code})"],
+            ["Searches that missed", len(trim["misses"])],
+        ]),
     ]
     if trim["misses"]:
         lines += ["The searches below missed, in runs of neighbouring offsets: their trimmed offset "
                   "lies outside 1 mV, or farther from zero than rounding allows (half a step, plus "
-                  "the half element's error) with the code inside its range.", "",
-                  ".. list-table::", "   :header-rows: 1", "",
-                  "   * - Untrimmed (mV)", "     - Searches", "     - Codes", "     - Worst trimmed (mV)"]
+                  "the half element's error) with the code inside its range.", ""]
+        groups = []
         for group in miss_groups(trim["rows"], trim["misses"]):
             codes = sorted({row[1] for row in group})
             worst = max(group, key=lambda row: abs(row[2]))[2]
-            lines += [f"   * - {group[0][0]:.2f} to {group[-1][0]:.2f}", f"     - {len(group)}",
-                      f"     - {', '.join(map(str, codes))}", f"     - {worst:.4f}"]
-        lines.append("")
+            groups.append([f"{group[0][0]:.2f} to {group[-1][0]:.2f}", len(group),
+                           ", ".join(map(str, codes)), f"{worst:.4f}"])
+        lines += list_table(["Untrimmed (mV)", "Searches", "Codes", "Worst trimmed (mV)"], groups)
         lines.append("Offsets beyond the ends of the trim range leave the code at 0 or 63, and their "
                      "trimmed offset grows with them; the specification's untrimmed row keeps the "
                      "untrimmed offset within plus and minus 12 mV.")
