@@ -312,7 +312,8 @@ makes every search of the logic bench fail.
 flow/run.py takes trim_sar through the stock OpenROAD flow for sky130hd at
 5 MHz, with the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, 100 C)
 Liberty and a 5 % derate, and reads the routed layout with OpenSTA one
-corner at a time.
+corner at a time. The table gives its figures in the CI run named in
+section 2 (routed layout of the trim logic).
 
 | Figure | Slow | Fast |
 |---|---|---|
