@@ -99,7 +99,9 @@ FAIL for signoff/overhold.toml, whose release bars fail the open model row.
 No release is cut while that row stands. A second clean-clone CI run, of
 commit 97c6cad, which adds only a tidier declaration of the model's nets in
 its testbenches and these documents, gave the same verdicts and the same
-figure in every row, in 27 minutes 42 s.
+figure in every row, in 27 minutes 42 s, and a third, of commit 1f5911b,
+after the model bench was made to read each deck once, gave them again in
+26 minutes 4 s.
 
 The noise row is a stretch goal of the specification and is missed in that
 run: 242 uV at ss_hot in the fast range against 150 uV (170 uV at best); the
