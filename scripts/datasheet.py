@@ -7,9 +7,11 @@ that `signoff run` leaves for signoff/overhold.toml and signoff/ota.toml."""
 
 import argparse
 import csv
+import datetime
 import json
 import math
 import re
+import subprocess
 import sys
 import textwrap
 import tomllib
@@ -39,19 +41,8 @@ PLOT_BYTES = 100_000
 # values.csv calls every whole-hold figure 'schematic' because the blocks
 # around the core are schematic; the core itself is the extracted layout.
 
-WHOLE_HOLD = ("hold", "settling", "offset", "loop", "cmfb", "startup", "noise",
-              "trimdac", "sfdr", "offset_mid")
-BLOCKS = ("bootstrap_block", "clockgen_block", "comparator_block", "trim_logic_block")
-NETLIST_OF_FIGURE = {
-    **{bench: "extracted core" for bench in WHOLE_HOLD},
-    **{bench: "schematic" for bench in BLOCKS},
-    "ota_loop": "extracted",
-    "model": "model",
-    "logic.failures": "model",
-    "logic.unknown_outputs": "RTL",
-    "flow": "routed layout",
-}
-CSV_NETLIST = {"extracted": "layout"}
+NETLIST_OF_BENCH = results_table.NETLIST_OF_BENCH
+CSV_NETLIST = {"extracted core alone": "layout"}
 # Commands that simulate no cell are 'configured' in values.csv.
 CELLLESS_COMMANDS = ("logic", "flow")
 
@@ -256,7 +247,7 @@ class Row:
 
     @property
     def netlist(self):
-        label = NETLIST_OF_FIGURE.get(self.figure, NETLIST_OF_FIGURE.get(self.bench))
+        label = NETLIST_OF_BENCH.get(self.bench)
         if label is None:
             raise InputError(f"row {self.name}: no netlist is known for bench {self.bench}")
         return label
@@ -515,6 +506,24 @@ def read_model_runs(folder):
     return runs
 
 
+def read_loops(folder):
+    """Loop gain at tt in both ranges, with the margin and unity-gain
+    frequency that each run printed, from the loop bench's run folders."""
+    folders = run_folders(folder)
+    loops = []
+    for fast in RANGES:
+        path = folders.get(("tt", fast, None))
+        if path is None:
+            raise InputError(f"{folder} has no loop run at tt in the {RANGE_NAME[fast]} range")
+        try:
+            frequency, real, imaginary = model_measure.read_columns(path / "loop_gain.txt", 3)
+        except ValueError as error:
+            raise InputError(str(error)) from None
+        figures = {name: printed(path / "run.log", name) for name in ("unity_mhz", "pm_deg")}
+        loops.append((frequency, real + 1j * imaginary, figures))
+    return loops
+
+
 def worst_corner(runs, fast):
     """Corner of the range whose settling time differs most from the
     transistors', among those that printed it."""
@@ -587,42 +596,29 @@ def read_steps(run, supply):
 
 # ==== Run names and documents ================================================
 
-def readme_rows(text):
-    if results_table.BEGIN not in text or results_table.END not in text:
-        raise InputError("the README has no results markers")
-    block = text.split(results_table.BEGIN, 1)[1].split(results_table.END, 1)[0]
-    rows = []
-    for line in block.splitlines():
-        if line.startswith("| ") and not line.startswith("| Row |"):
-            rows.append(tuple(cell.strip() for cell in line.strip().strip("|").split("|")))
-    return block, rows
+def git(root, *arguments):
+    result = subprocess.run(["git", "-C", str(root), *arguments], capture_output=True, text=True)
+    return result.stdout.strip() if result.returncode == 0 else None
 
 
-def run_rows(tables):
-    return [tuple(entry[name].replace("|", "/") for name in results_table.COLUMNS)
-            for table in tables for entry in table]
-
-
-def run_name(reports, readme_text, tables, given):
-    """The commit and date of the run, from report.json where it holds them,
-    else from the README when its results table is this run's."""
+def run_name(report_paths, given, root=ROOT):
+    """The commit and date of the sign-off run, from the checkout that made
+    it: report.json holds neither, so the run must be newer than the commit
+    that the checkout stands at."""
     if given:
         return given
-    for report in reports:
-        if report.get("commit"):
-            date = f" on {report['date']}" if report.get("date") else ""
-            return f"sign-off run of commit {report['commit']}{date}"
-    if readme_text is None:
-        raise InputError("no README to name the run; give --run")
-    block, rows = readme_rows(readme_text)
-    if rows != run_rows(tables):
-        raise InputError("the README's results table is not this run's, so it cannot name the run; "
+    commit = git(root, "rev-parse", "--short", "HEAD")
+    committed = git(root, "log", "-1", "--format=%ct")
+    if not commit or not committed:
+        raise InputError(f"{root} is not a git checkout, so it names no commit; give --run")
+    made = min(Path(path).stat().st_mtime for path in report_paths)
+    if made < int(committed):
+        raise InputError(f"the sign-off run is older than commit {commit}, so it was not that commit's; "
                          "give --run")
-    commit = re.search(r"at commit ([0-9a-f]{7,40})", block)
-    if not commit:
-        raise InputError("the README's results table names no commit; give --run")
-    date = re.search(rf"commit {commit[1]} on (\d{{4}}-\d{{2}}-\d{{2}})", readme_text)
-    return f"sign-off run of commit {commit[1]}" + (f" on {date[1]}" if date else "")
+    changed = git(root, "status", "--porcelain", "--untracked-files=no")
+    local = " with local changes" if changed else ""
+    date = datetime.datetime.fromtimestamp(made, datetime.timezone.utc).strftime("%Y-%m-%d")
+    return f"sign-off run of commit {commit}{local} on {date}"
 
 
 def readme_section(text, title):
@@ -805,9 +801,9 @@ def plot_spectrum(plt, samples, limit_db, path, note):
 
 def plot_loop(plt, loops, path, note):
     figure_, (magnitude, phase) = plt.subplots(2, 1, figsize=PLOT_SIZE, sharex=True)
-    for fast, (frequency, loop, run), color in zip(RANGES, loops, ("tab:blue", "tab:orange")):
+    for fast, (frequency, loop, figures), color in zip(RANGES, loops, ("tab:blue", "tab:orange")):
         label = f"{RANGE_NAME[fast]} range"
-        unity, margin = run.figures["unity_mhz"], run.figures["pm_deg"]
+        unity, margin = figures["unity_mhz"], figures["pm_deg"]
         if unity is not None and margin is not None:
             label += f": {unity:.1f} MHz, {margin:.1f} deg"
         magnitude.semilogx(frequency, 20 * numpy.log10(numpy.abs(loop)), color=color, label=label)
@@ -1098,8 +1094,7 @@ def write_document(inputs, out):
                     f"extracted core, from the {run}.")
     document.figure("datasheet/loop_gain.png",
                     f"Loop gain of the hold phase at tt in both ranges, extracted core, from the loop "
-                    f"deck that the model bench runs, in the {inputs.model_run}. The dotted lines mark "
-                    f"the unity-gain frequency.")
+                    f"bench in the {run}. The dotted lines mark the unity-gain frequency.")
 
     # Timing
     document.heading("Timing")
@@ -1294,9 +1289,7 @@ def gather(args):
 
     readme_path = Path(args.readme)
     readme = read_text(readme_path)
-    run_words = run_name(list(reports.values()), readme, tables, args.run)
-    if args.run and readme_rows(readme)[1] != run_rows(tables):
-        print("datasheet: note: the README's results table is not this run's", file=sys.stderr)
+    run_words = run_name([overhold / "report.json", ota / "report.json"], args.run)
 
     model_folder = Path(args.model) if args.model else overhold / "spec" / "model"
     if args.model and not args.model_run:
@@ -1313,14 +1306,7 @@ def gather(args):
         if value.row == "sfdr" and value.where.corner == "tt" and abs(value.value - computed) > 0.01:
             raise InputError(f"SFDR at tt is {computed:.4f} dB from the samples, {value.value} in values.csv")
 
-    loops = []
-    for fast in RANGES:
-        run = model_runs[("tt", fast)]
-        try:
-            frequency, real, imaginary = model_measure.read_columns(run.folder / "loop_gain.txt", 3)
-        except ValueError as error:
-            raise InputError(str(error)) from None
-        loops.append((frequency, real + 1j * imaginary, run))
+    loops = read_loops(overhold / "spec" / "loop")
 
     # tt, and the corner where the model's settling time is furthest off
     steps = {}
@@ -1344,7 +1330,7 @@ def make_plots(inputs, folder):
     bounds = row_bounds(inputs.lines, "sfdr")
     plot_spectrum(plt, inputs.sfdr_samples, bounds[0] if bounds else None, folder / "sfdr.png",
                   f"extracted core, {inputs.run}")
-    plot_loop(plt, inputs.loops, folder / "loop_gain.png", f"extracted core, {inputs.model_run}")
+    plot_loop(plt, inputs.loops, folder / "loop_gain.png", f"extracted core, {inputs.run}")
     plot_offsets(plt, inputs.offsets, offset_limits(inputs.lines), folder / "offset.png",
                  f"extracted core, {inputs.run}")
     for fast in RANGES:
@@ -1358,7 +1344,7 @@ def main(argv=None):
                         help="run folder of signoff/overhold.toml")
     parser.add_argument("ota", nargs="?", default=str(ROOT / "build" / "signoff" / "ota"),
                         help="run folder of signoff/ota.toml")
-    parser.add_argument("--run", help="words naming the run, where neither report.json nor the README does")
+    parser.add_argument("--run", help="words naming the run, where the checkout does not")
     parser.add_argument("--model", help="model bench folder of another run, in place of OVERHOLD/spec/model")
     parser.add_argument("--model-run", help="words naming the run of --model")
     parser.add_argument("--readme", default=str(ROOT / "README.md"))

@@ -3,7 +3,9 @@
 # ==========================================================================
 
 import math
+import os
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -202,23 +204,24 @@ def test_wave_without_flip_edge_fails():
 
 # ---- Run names and records ------------------------------------------------------------
 
-def readme_table():
-    return [[{"Row": "Settling error, fast range", "Limit": "at most 0.5", "Worst": "0.3", "Unit": "mV",
-              "Where": "tt fast=1", "Status": "met on the schematic"},
-             {"Row": "Phase margin, slow range", "Limit": "at least 60", "Worst": "55", "Unit": "deg",
-              "Where": "ss_hot fast=0", "Status": "missed on the schematic"}]]
+def test_run_named_by_the_checkout_when_newer_than_its_commit(tmp_path):
+    report = tmp_path / "report.json"
+    report.write_text("{}")
+    commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
+                            capture_output=True, text=True, check=True).stdout.strip()
+    name = datasheet.run_name([report], None)
+    assert name.startswith(f"sign-off run of commit {commit}")
+    assert datasheet.run_name([report], "given words") == "given words"
 
 
-def test_run_named_by_the_readme_only_when_its_table_is_this_run():
-    readme = (CASES / "readme.md").read_text()
-    assert datasheet.run_name([{}], readme, readme_table(), None) == \
-        "sign-off run of commit abc1234 on 2026-01-02"
-    assert datasheet.run_name([{}], readme, readme_table(), "given words") == "given words"
-
-    other = readme_table()
-    other[0][1]["Worst"] = "56"
-    with pytest.raises(InputError, match="--run"):
-        datasheet.run_name([{}], readme, other, None)
+def test_run_older_than_the_commit_or_outside_a_checkout_fails(tmp_path):
+    report = tmp_path / "report.json"
+    report.write_text("{}")
+    os.utime(report, (1_000_000, 1_000_000))
+    with pytest.raises(InputError, match="older than commit"):
+        datasheet.run_name([report], None)
+    with pytest.raises(InputError, match="not a git checkout"):
+        datasheet.run_name([report], None, root=tmp_path)
 
 
 def test_readme_diagram_and_ports():
@@ -275,3 +278,25 @@ def test_list_table_with_an_empty_cell():
              "   * - VCM", "     -", "     - 0.9", ""]
     rows, _ = datasheet.list_table_rows(lines, 1, "case")
     assert rows == [["Parameter", "Min", "Typ"], ["VCM", "", "0.9"]]
+
+
+# ---- Loop gain -------------------------------------------------------------------
+
+def test_loop_gain_of_both_ranges_from_the_loop_bench():
+    loops = datasheet.read_loops(RUN / "spec" / "loop")
+    (frequency, loop, figures), (_, slow_loop, slow_figures) = loops
+    assert figures == {"unity_mhz": 50.0, "pm_deg": 90.0}
+    assert slow_figures["unity_mhz"] == 15.0
+    assert abs(loop[0]) == pytest.approx(980.6, rel=1e-3)
+    assert numpy.degrees(numpy.angle(slow_loop[2])) == pytest.approx(-81.47, abs=0.01)
+
+
+def test_loop_gain_without_a_slow_run_or_with_a_garbled_file_fails(tmp_path):
+    shutil.copytree(RUN / "spec" / "loop", tmp_path / "loop")
+    shutil.rmtree(tmp_path / "loop" / "tt_fast_0")
+    with pytest.raises(InputError, match="slow range"):
+        datasheet.read_loops(tmp_path / "loop")
+    shutil.copytree(RUN / "spec" / "loop" / "tt_fast_0", tmp_path / "loop" / "tt_fast_0")
+    (tmp_path / "loop" / "tt_fast_1" / "loop_gain.txt").write_text("1e4 2.0\n1e5 1.0\n")
+    with pytest.raises(InputError, match="columns"):
+        datasheet.read_loops(tmp_path / "loop")

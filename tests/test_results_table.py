@@ -17,9 +17,26 @@ CASES = ROOT / "tests" / "cases" / "results"
 def test_rows_keep_their_figures_and_order():
     block = results_table.render([CASES / "table.md"], "a test run")
     rows = [line for line in block.splitlines() if line.startswith("| ") and "Row" not in line]
-    assert rows[0] == "| Supply power, fast range | at most 3.5 | 1.1155 | mW | tt fast=1 | met on the schematic |"
-    assert rows[1].startswith("| SFDR") and rows[1].endswith("| not measured |")
+    assert rows[0] == "| Supply power, fast range | at most 3.5 | 1.1155 | mW | tt fast=1 | extracted core | met |"
+    assert rows[1].startswith("| SFDR") and rows[1].endswith("| extracted core | not measured |")
     assert "from a test run" in block
+
+
+def test_netlist_follows_the_bench_of_each_row():
+    block = results_table.render([CASES / "netlists.md"], "a test run")
+    netlists = [line.split("|")[6].strip() for line in block.splitlines()
+                if line.startswith("| ") and "Row" not in line]
+    assert netlists == ["schematic", "model", "RTL", "routed logic", "extracted core alone"]
+
+
+def test_row_that_no_configuration_holds_fails():
+    with pytest.raises(ValueError):
+        results_table.render([CASES / "unknown_row.md"], "a test run")
+
+
+def test_configuration_without_a_row_figure_fails():
+    with pytest.raises(ValueError):
+        results_table.render([CASES / "table.md"], "a test run", configs=[CASES / "no_figure.toml"])
 
 
 def test_readme_block_is_replaced_in_place():
