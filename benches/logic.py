@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = (
     ("logic_tb", ("benches/logic_tb.sv", "rtl/overhold_model.sv", "rtl/trim_sar.sv"), "failures"),
     ("reset_tb", ("benches/reset_tb.sv", "rtl/trim_sar.sv"), "unknown_outputs"),
+    ("wake_tb", ("benches/reset_tb.sv", "rtl/trim_sar.sv"), "ready_in_trim"),
 )
 
 

@@ -56,6 +56,10 @@ module trim_sar #(
   // In reset the hold runs at the middle of the offset-binary range, code
   // 32 with the half element on (31.5 codes), so the untrimmed offset read
   // there carries no half-step bias.
+  //
+  // Every state drives trim, half, zero, strobe and ready, either below or
+  // through the defaults at the top, so flops that wake in any encoding with
+  // rst_n high still end in DONE with trim low and ready high.
   always_ff @(posedge clk or negedge run_n) begin
     if (!run_n) begin
       state     <= START;
@@ -68,16 +72,19 @@ module trim_sar #(
       strobe    <= 1'b0;
       ready     <= 1'b0;
     end else begin
+      trim   <= 1'b1;
+      half   <= 1'b1;
+      zero   <= 1'b0;
+      strobe <= 1'b0;
+      ready  <= 1'b0;
+
       case (state)
         START: begin
-          trim  <= 1'b1;
-          half  <= 1'b1;
           zero  <= 1'b1;
           state <= SHORT;
         end
 
         SHORT: begin
-          zero  <= 1'b0;
           count <= COUNT_BITS'(NINT - 1);
           state <= INTEGRATE;
         end
@@ -91,9 +98,9 @@ module trim_sar #(
           end
         end
 
+        // The search also ends on a trial bit that woke empty.
         DECIDE: begin
-          strobe <= 1'b0;
-          if (trial_bit[0]) begin
+          if (trial_bit[5:1] == '0) begin
             code  <= kept;
             half  <= 1'b0;
             trim  <= 1'b0;
@@ -108,6 +115,8 @@ module trim_sar #(
         end
 
         SETTLE: begin
+          half <= 1'b0;
+          trim <= 1'b0;
           if (count == '0) begin
             ready <= 1'b1;
             state <= DONE;
@@ -116,18 +125,18 @@ module trim_sar #(
           end
         end
 
-        DONE: ;
+        DONE: begin
+          half  <= 1'b0;
+          trim  <= 1'b0;
+          ready <= 1'b1;
+        end
 
         // Unused encodings restart the search from the middle code.
         default: begin
           state     <= START;
           trial_bit <= 6'b100000;
           code      <= 6'b100000;
-          half      <= 1'b1;
           trim      <= 1'b0;
-          zero      <= 1'b0;
-          strobe    <= 1'b0;
-          ready     <= 1'b0;
         end
       endcase
     end
