@@ -28,11 +28,13 @@ export TRIM_SDC_FILE                    = $(FLOW_DIR)/trim_sar.sdc
 # ---- Corners ----------------------------------------------------------------
 
 # The kit has no view at the specification's 1.7 V and 1.9 V. The slow corner
-# takes the slowest view at the nearest supply below (the cold one at 1.60 V)
-# and the fast corner the fastest at the nearest above (the hot one at 1.95 V).
+# takes the slowest view at the nearest supply below (ss, -40 C, 1.60 V) and
+# the fast corner the fastest at the nearest above (ff, -40 C, 1.95 V). The
+# cold ff view is faster than the hot one (dfrtp_1 clock-to-q 0.176 against
+# 0.188 ns), so hold is repaired and judged there.
 export CORNERS                          = slow fast
 export SLOW_LIB_FILES                   = $(LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
-export FAST_LIB_FILES                   = $(LIBERTY)/sky130_fd_sc_hd__ff_100C_1v95.lib
+export FAST_LIB_FILES                   = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # ---- Floorplan and placement ------------------------------------------------
 
