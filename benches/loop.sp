@@ -1,4 +1,7 @@
 * loop.sp: differential loop gain of the hold phase, opened at the OTA input
+* ==========================================================================
+* loop.sp                  Differential loop gain of the hold phase
+* ==========================================================================
 *
 * Middlebrook's double injection at the break between the top plates and
 * the OTA inputs: a series voltage run and a shunt current run, combined as
@@ -36,7 +39,12 @@ tran 0.2n $&tsettle 0 $&tmax
 echo "op_error_mv = $&op_error_mv"
 
 * ---- Voltage injection ----------------------------------------------------
-ac dec 40 10k 10G
+* The sweep starts at 10 Hz, three decades under the 11 kHz corner of the
+* 10 Mohm bench paths with the 1.5 pF sampling capacitors, where T is at its
+* DC value. Above that corner the paths can still turn T's phase by a whole
+* turn (up through +180 degrees near 24 kHz with 12 uA of bias at ff_cold),
+* so the margin is read from the phase at crossover, wrapped into one turn.
+ac dec 40 10 10G
 let tv = -(v(toppb) - v(topnb))/(v(innb) - v(inpb))
 
 * ---- Current injection ----------------------------------------------------
@@ -44,7 +52,7 @@ alter @vbrkp[acmag] = 0
 alter @vbrkn[acmag] = 0
 alter @iinjp[acmag] = 1
 alter @iinjn[acmag] = 1
-ac dec 40 10k 10G
+ac dec 40 10 10G
 let iy = i(vbrkp) - i(vbrkn)
 let ti = -iy/(iy + 2)
 let tloop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)

@@ -30,6 +30,16 @@ def two_pole_margin(a0, f1, f2):
     return f, pm
 
 
+def turned_margin(a0, f1, f2, f0, q, turn):
+    """Unity-gain frequency and phase margin of the two-pole loop gain times
+    the all-pass factor of pm_lifted_body.sp, whose gain is 1 everywhere and
+    whose phase is a whole turn away from zero well above f0."""
+    unity, pm = two_pole_margin(a0, f1, f2)
+    x = unity / f0
+    phase = 2 * math.degrees(math.atan2(x / q, 1 - x * x))
+    return unity, pm + turn * (phase - 360)
+
+
 # ---- Held-value error -------------------------------------------------------
 
 @pytest.mark.parametrize("case, expected", [
@@ -69,6 +79,25 @@ def test_phase_margin(case, f2):
     figures = run(case)
     assert figures["pm_deg"] == pytest.approx(pm, abs=0.3)
     assert figures["unity_mhz"] == pytest.approx(unity / 1e6, rel=0.01)
+
+
+# The lifted cases start near +60 degrees at 10 kHz and pass +180 degrees
+# near 21 kHz, as the loop bench's network does, so a phase unwrapped from
+# the lowest frequency reads 360 degrees too much (432 and 391 degrees).
+@pytest.mark.parametrize("case, f2, turn", [
+    ("pm_lifted", 3e8, 1),       # 72 degrees
+    ("pm_lifted_low", 3e7, 1),   # 31 degrees, under the specification's 60
+    ("pm_dipped", 3e8, -1),      # 72 degrees, turned the other way
+])
+def test_phase_margin_turned(case, f2, turn):
+    unity, pm = turned_margin(1e3, 1e5, f2, 2e4, 1, turn)
+    figures = run(case)
+    assert figures["pm_deg"] == pytest.approx(pm, abs=0.1)
+    assert figures["unity_mhz"] == pytest.approx(unity / 1e6, rel=0.01)
+
+
+def test_phase_margin_leading_at_crossover():
+    assert run("pm_leading").get("pm_deg") is None
 
 
 def test_phase_margin_positive_feedback():
