@@ -19,9 +19,12 @@ its own under build/flow/sweep. The sign-off bench flow runs the same script
 on one thread in its own run folder.
 
 The flow repairs the layout and the figures are read at the two corners of
-the kit's Liberty that the table gives. The kit has no view at the specification's 1.7 V and 1.9 V,
-so the slow corner takes the slowest view at 1.60 V, the nearest supply
-below, and the fast corner the fastest view at 1.95 V, the nearest above.
+the kit's Liberty that the table gives. The kit has no view at the
+specification's 1.7 V and 1.9 V, so the slow corner takes the slowest view at
+1.60 V, the nearest supply below, and the fast corner the fastest view at
+1.95 V, the nearest above. Both are cold views. At 1.95 V the cold view is
+faster than the hot one (sky130_fd_sc_hd__dfrtp_1 clock-to-q 0.176 ns
+against 0.188 ns), so hold is repaired and judged there.
 
 .. list-table::
    :header-rows: 1
@@ -35,9 +38,9 @@ below, and the fast corner the fastest view at 1.95 V, the nearest above.
      - 1.60 V
      - -40 C
    * - fast
-     - sky130_fd_sc_hd__ff_100C_1v95
+     - sky130_fd_sc_hd__ff_n40C_1v95
      - 1.95 V
-     - 100 C
+     - -40 C
 
 A derate of 5 % (0.95 early, 1.05 late) is applied to cells and nets at both
 corners. The clock carries an uncertainty of 0.2 ns for setup and 0.05 ns for
@@ -88,9 +91,10 @@ and hold slack the worst of the hold, removal and output paths. The
 routing violations are those that the detailed router leaves after its last
 iteration.
 
-``make sta`` ran from an empty build/flow on commit 32248ae with the working
-tree's flow/ files, and ``signoff sim signoff/overhold.toml flow`` gave the
-same five figures. All are from the extracted layout and meet the
+The figures below are from flow/run.py on two threads, the command that
+``make sta`` runs, from an empty run folder on commit be3d79c, and
+``signoff sim signoff/overhold.toml flow`` on the same commit gave the same
+five figures. All are from the extracted layout and meet the
 specification's rows.
 
 .. list-table::
@@ -101,19 +105,19 @@ specification's rows.
      - Limit
      - Result
    * - setup_slack_slow_ns
-     - 97.5206 ns
+     - 97.6838 ns
      - at least 0
      - met
    * - hold_slack_slow_ns
-     - 0.1683 ns
+     - 0.6222 ns
      - at least 0
      - met
    * - setup_slack_fast_ns
-     - 99.2333 ns
+     - 99.2437 ns
      - at least 0
      - met
    * - hold_slack_fast_ns
-     - 0.1089 ns
+     - 0.1500 ns
      - at least 0
      - met
    * - routing_violations
@@ -122,25 +126,27 @@ specification's rows.
      - met
 
 Setup at 5 MHz is set by the path from sign to the code register, which is
-given half the period. Hold at both corners is set by the removal check of
-the zero register against the release of the synchroniser.
+given half the period. Hold at both corners is set by the hold check between
+the two stages of the reset synchroniser. The worst removal check, of the
+code register against the synchroniser's release, has 0.428 ns at the fast
+corner.
 
-The routed layout holds 134 cells besides 48 tap cells. These are 27
-flip-flops, 85 combinational cells and inverters, 18 buffers added by repair
-and 4 clock buffers. They take 1480 um2, taps included and fill excluded,
-which is 40 % of the 3744 um2 core in a die of 65.34 um by 65.34 um. One flow
-run with its timing took 84 s of wall time and 1.8 CPU-minutes on two threads
-(``make sta``), and 98 s of wall time and 1.7 CPU-minutes on one thread in
+The routed layout holds 117 cells besides 46 tap cells. These are 24
+flip-flops, 73 combinational cells and inverters, 17 buffers added by repair
+and 3 clock buffers. They take 1340 um2, taps included and fill excluded,
+which is 40 % of the 3390 um2 core in a die of 61.75 um by 61.75 um. One flow
+run with its timing took 82 s of wall time and 1.8 CPU-minutes on two
+threads, and 91 s of wall time and 1.5 CPU-minutes on one thread in
 ``signoff sim``.
 
 4. Highest clock
 ----------------
 
 ``make sta-sweep`` ran the flow at each shorter period in the table, on
-commit 32248ae with the working tree's flow/ files, two threads a run and
-9 min 27 s of wall time in all. Each row is a whole flow run at that period,
-read from the extracted layout as above, and the 200 ns row is the
-``make sta`` run of section 3. No run failed.
+commit fe0a7d0, whose RTL and flow files are those of section 3, with two
+threads a run and 10 min 5 s of wall time in all. Each row is a whole flow
+run at that period, read from the extracted layout as above, and the 200 ns
+row is the run of section 3. No run failed.
 
 .. list-table::
    :header-rows: 1
@@ -153,64 +159,64 @@ read from the extracted layout as above, and the 200 ns row is the
      - Violations
      - Result
    * - 200 ns
-     - 97.5206 ns
-     - 0.1683 ns
-     - 99.2333 ns
-     - 0.1089 ns
+     - 97.6838 ns
+     - 0.6222 ns
+     - 99.2437 ns
+     - 0.1500 ns
      - 0
      - met
    * - 10 ns
-     - 2.4976 ns
-     - 0.1688 ns
-     - 4.2284 ns
-     - 0.1092 ns
+     - 2.6839 ns
+     - 0.6222 ns
+     - 4.2437 ns
+     - 0.1500 ns
      - 0
      - met
    * - 8 ns
-     - 1.5208 ns
-     - 0.1847 ns
-     - 3.2446 ns
-     - 0.1198 ns
+     - 1.6839 ns
+     - 0.6222 ns
+     - 3.2437 ns
+     - 0.1500 ns
      - 0
      - met
    * - 6 ns
-     - 0.6412 ns
-     - 0.1749 ns
-     - 2.2362 ns
-     - 0.1119 ns
+     - 0.5929 ns
+     - 0.6220 ns
+     - 2.2263 ns
+     - 0.1500 ns
      - 0
      - met
    * - 5 ns
-     - 0.2522 ns
-     - 0.1805 ns
-     - 1.7554 ns
-     - 0.1130 ns
+     - 0.1834 ns
+     - 0.6197 ns
+     - 1.7460 ns
+     - 0.1485 ns
      - 0
      - met
    * - 4.5 ns
-     - 0.2430 ns
-     - 0.1806 ns
-     - 1.5353 ns
-     - 0.1155 ns
+     - -0.1709 ns
+     - 0.6138 ns
+     - 1.5424 ns
+     - 0.1466 ns
      - 0
-     - met
+     - missed
    * - 4 ns
-     - -0.2694 ns
-     - 0.1658 ns
-     - 1.2956 ns
-     - 0.1149 ns
+     - -0.6891 ns
+     - 0.6516 ns
+     - 1.3038 ns
+     - 0.1608 ns
      - 0
      - missed
    * - 3 ns
-     - -1.2635 ns
-     - 0.4458 ns
-     - 0.7612 ns
-     - 0.1307 ns
+     - -1.7601 ns
+     - 0.1394 ns
+     - 0.7914 ns
+     - 0.0826 ns
      - 0
      - missed
 
-The logic closes at 4.5 ns (222 MHz), the shortest period run at which all
-five figures are met. At 4 ns the slow corner misses setup by 0.27 ns on the
-path from the state register through the state decode to the ready
-register, while the fast corner still closes. Periods between 4 and 4.5 ns
-were not run.
+The logic closes at 5 ns (200 MHz), the shortest period run at which all
+five figures are met. At 4.5 ns the slow corner misses setup by 0.17 ns on
+the path from the trial-bit register through the end-of-search decode to
+the trim register, while the fast corner still closes. Periods between 4.5
+and 5 ns were not run.
