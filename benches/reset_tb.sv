@@ -237,11 +237,11 @@ endmodule
 module wake_case #(
   parameter logic [2:0] ENCODING = 3'd0,
   parameter int         FLOPS    = 0,      // 0 low, 1 high, 2 as in a search
+  parameter int         EDGES    = 64,
   parameter int         SEED     = 1
 ) ();
 
   localparam real        PERIOD = 200.0;   // ns, 5 MHz
-  localparam int         EDGES  = 64;      // a whole search takes 39
   localparam bit         HIGH   = (FLOPS == 1);
   localparam bit         SEARCH = (FLOPS == 2);
   localparam logic [5:0] MIDDLE = 6'b100000;
@@ -326,7 +326,7 @@ endmodule
 module wake_tb;
 
   localparam real END_TIME = 14000.0;
-  localparam int  EDGES    = 64;
+  localparam int  EDGES    = 64;        // a whole search takes 39
 
   int ready_in_trim = 0;
 
@@ -355,6 +355,7 @@ module wake_tb;
       wake_case #(
         .ENCODING (3'(encoding)),
         .FLOPS    (flops),
+        .EDGES    (EDGES),
         .SEED     (21 + 3 * encoding + flops)
       ) wake ();
 

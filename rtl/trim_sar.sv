@@ -29,6 +29,10 @@ module trim_sar #(
     DONE      = 3'd5
   } state_t;
 
+  // Synthesis keeps this binary encoding. A one-hot recoding would add
+  // encodings that no branch below leads out of, and flops that wake in one
+  // of them with rst_n high would hold the hold in trim.
+  (* fsm_encoding = "none" *)
   state_t                state;
   logic [5:0]            trial_bit;
   logic [COUNT_BITS-1:0] count;
