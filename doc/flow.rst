@@ -92,7 +92,7 @@ routing violations are those that the detailed router leaves after its last
 iteration.
 
 The figures below are from flow/run.py on two threads, the command that
-``make sta`` runs, from an empty run folder on commit be3d79c, and
+``make sta`` runs, from an empty run folder on commit 4f4e733, and
 ``signoff sim signoff/overhold.toml flow`` on the same commit gave the same
 five figures. All are from the extracted layout and meet the
 specification's rows.
@@ -105,19 +105,19 @@ specification's rows.
      - Limit
      - Result
    * - setup_slack_slow_ns
-     - 97.6838 ns
+     - 97.4865 ns
      - at least 0
      - met
    * - hold_slack_slow_ns
-     - 0.6222 ns
+     - 0.6478 ns
      - at least 0
      - met
    * - setup_slack_fast_ns
-     - 99.2437 ns
+     - 99.1503 ns
      - at least 0
      - met
    * - hold_slack_fast_ns
-     - 0.1500 ns
+     - 0.1595 ns
      - at least 0
      - met
    * - routing_violations
@@ -128,25 +128,25 @@ specification's rows.
 Setup at 5 MHz is set by the path from sign to the code register, which is
 given half the period. Hold at both corners is set by the hold check between
 the two stages of the reset synchroniser. The worst removal check, of the
-code register against the synchroniser's release, has 0.428 ns at the fast
-corner.
+trial-bit register against the synchroniser's release, has 0.426 ns at the
+fast corner.
 
-The routed layout holds 117 cells besides 46 tap cells. These are 24
-flip-flops, 73 combinational cells and inverters, 17 buffers added by repair
-and 3 clock buffers. They take 1340 um2, taps included and fill excluded,
-which is 40 % of the 3390 um2 core in a die of 61.75 um by 61.75 um. One flow
-run with its timing took 82 s of wall time and 1.8 CPU-minutes on two
-threads, and 91 s of wall time and 1.5 CPU-minutes on one thread in
-``signoff sim``.
+The routed layout holds 119 cells besides 46 tap cells. These are 24
+flip-flops, 73 combinational cells and inverters, 18 buffers added by
+repair, 3 clock buffers and a clock inverter. They take 1415 um2, taps
+included and fill excluded, which is 41 % of the 3442 um2 core in a die of
+63.10 um by 63.10 um. The state register keeps its binary encoding through
+synthesis, because trim_sar marks it so. One flow run with its timing took
+84 s of wall time and 1.8 CPU-minutes on two threads, and 90 s of wall time
+and 1.5 CPU-minutes on one thread in ``signoff sim``.
 
 4. Highest clock
 ----------------
 
 ``make sta-sweep`` ran the flow at each shorter period in the table, on
-commit fe0a7d0, whose RTL and flow files are those of section 3, with two
-threads a run and 10 min 5 s of wall time in all. Each row is a whole flow
-run at that period, read from the extracted layout as above, and the 200 ns
-row is the run of section 3. No run failed.
+commit 4f4e733 with two threads a run and 9 min 21 s of wall time in all.
+Each row is a whole flow run at that period, read from the extracted layout
+as above, and the 200 ns row is the run of section 3. No run failed.
 
 .. list-table::
    :header-rows: 1
@@ -159,64 +159,65 @@ row is the run of section 3. No run failed.
      - Violations
      - Result
    * - 200 ns
-     - 97.6838 ns
-     - 0.6222 ns
-     - 99.2437 ns
-     - 0.1500 ns
+     - 97.4865 ns
+     - 0.6478 ns
+     - 99.1503 ns
+     - 0.1595 ns
      - 0
      - met
    * - 10 ns
-     - 2.6839 ns
-     - 0.6222 ns
-     - 4.2437 ns
-     - 0.1500 ns
+     - 2.5409 ns
+     - 0.6481 ns
+     - 4.1650 ns
+     - 0.1593 ns
      - 0
      - met
    * - 8 ns
-     - 1.6839 ns
-     - 0.6222 ns
-     - 3.2437 ns
-     - 0.1500 ns
+     - 1.5410 ns
+     - 0.6482 ns
+     - 3.1651 ns
+     - 0.1594 ns
      - 0
      - met
    * - 6 ns
-     - 0.5929 ns
-     - 0.6220 ns
-     - 2.2263 ns
-     - 0.1500 ns
+     - 0.5029 ns
+     - 0.6676 ns
+     - 2.1696 ns
+     - 0.1654 ns
      - 0
      - met
    * - 5 ns
-     - 0.1834 ns
-     - 0.6197 ns
-     - 1.7460 ns
-     - 0.1485 ns
+     - 0.2316 ns
+     - 0.6566 ns
+     - 1.7178 ns
+     - 0.1622 ns
      - 0
      - met
    * - 4.5 ns
-     - -0.1709 ns
-     - 0.6138 ns
-     - 1.5424 ns
-     - 0.1466 ns
+     - 0.1854 ns
+     - 0.6549 ns
+     - 1.5545 ns
+     - 0.1616 ns
      - 0
-     - missed
+     - met
    * - 4 ns
-     - -0.6891 ns
-     - 0.6516 ns
-     - 1.3038 ns
-     - 0.1608 ns
+     - 0.0721 ns
+     - 0.6518 ns
+     - 1.3400 ns
+     - 0.1605 ns
      - 0
-     - missed
+     - met
    * - 3 ns
-     - -1.7601 ns
-     - 0.1394 ns
-     - 0.7914 ns
-     - 0.0826 ns
+     - -0.7892 ns
+     - 0.1314 ns
+     - 0.8199 ns
+     - 0.0787 ns
      - 0
      - missed
 
-The logic closes at 5 ns (200 MHz), the shortest period run at which all
-five figures are met. At 4.5 ns the slow corner misses setup by 0.17 ns on
-the path from the trial-bit register through the end-of-search decode to
-the trim register, while the fast corner still closes. Periods between 4.5
-and 5 ns were not run.
+The logic closes at 4 ns (250 MHz), the shortest period run at which all
+five figures are met, with setup at the slow corner set by the path from
+sign to the code register. At 3 ns the slow corner misses setup by 0.79 ns
+on the path from the trial-bit register through the end-of-search decode to
+the zero register, while the fast corner still closes. Periods between 3
+and 4 ns were not run.
