@@ -31,7 +31,7 @@ module trim_sar #(
 
   // Synthesis keeps this binary encoding. A one-hot recoding would add
   // encodings that no branch below leads out of, and flops that wake in one
-  // of them with rst_n high would hold the hold in trim.
+  // of them with rst_n high would keep the hold in trim.
   (* fsm_encoding = "none" *)
   state_t                state;
   logic [5:0]            trial_bit;
