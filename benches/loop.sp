@@ -56,6 +56,10 @@ ac dec 40 10 10G
 let iy = i(vbrkp) - i(vbrkn)
 let ti = -iy/(iy + 2)
 let tloop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+
+* ---- Loop gain for the datasheet's plot -----------------------------------
+set wr_singlescale
+wrdata loop_gain.txt tloop
 .endc
 
 * ---- Phase margin ---------------------------------------------------------
