@@ -118,8 +118,9 @@ def slew_rate(time, signal, start, end, window):
 
 def unity_and_margin(frequency, loop):
     """Frequency where |T| first falls through 1, interpolated in log-log,
-    and the phase margin there, 180 degrees plus the unwrapped phase of T.
-    T must be positive at the lowest frequency (negative feedback)."""
+    and the phase margin there, 180 degrees plus the phase of T at that
+    frequency, wrapped into one turn. T must be positive at the lowest
+    frequency (negative feedback) and must lag at crossover."""
     frequency = numpy.asarray(frequency, dtype=float)
     loop = numpy.asarray(loop, dtype=complex)
     if len(frequency) < 2 or len(frequency) != len(loop):
@@ -127,15 +128,20 @@ def unity_and_margin(frequency, loop):
     if loop[0].real <= 0:
         raise ValueError("the loop gain is not positive at the lowest frequency")
     magnitude = numpy.abs(loop)
-    phase = numpy.degrees(numpy.unwrap(numpy.angle(loop)))
     for index in range(1, len(frequency)):
         if magnitude[index - 1] >= 1.0 > magnitude[index]:
             a, b = math.log(magnitude[index - 1]), math.log(magnitude[index])
             share = a / (a - b)
             log_f = math.log(frequency[index - 1]) + share * (math.log(frequency[index]) - math.log(frequency[index - 1]))
             unity = math.exp(log_f)
-            at_unity = phase[index - 1] + share * (phase[index] - phase[index - 1])
-            return unity, 180.0 + at_unity
+
+            # phase between the two points, taken the short way round
+            before, after = numpy.degrees(numpy.unwrap(numpy.angle(loop[index - 1:index + 1])))
+            at_unity = before + share * (after - before)
+            wrapped = (at_unity + 180.0) % 360.0 - 180.0
+            if wrapped > 0:
+                raise ValueError("the loop gain leads at crossover")
+            return unity, 180.0 + wrapped
     raise ValueError("|T| never falls through 1")
 
 

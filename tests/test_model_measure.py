@@ -159,6 +159,28 @@ def test_unity_and_margin_of_a_known_two_pole_loop():
     assert margin == pytest.approx(90 - math.degrees(math.atan(crossover / pole)), abs=0.2)
 
 
+def turned(loop):
+    # a whole turn of phase between 10 kHz and 1 MHz, magnitude unchanged
+    return loop * numpy.exp(2j * math.pi / (1 + (1e5 / FREQUENCY) ** 2))
+
+
+@pytest.mark.parametrize("pole", [150e6, 40e6])
+def test_margin_of_a_loop_turned_a_whole_turn_at_low_frequency(pole):
+    loop = with_dominant_pole(50e6, pole, 1e15)
+    _, straight = measure.unity_and_margin(FREQUENCY, loop)
+    _, margin = measure.unity_and_margin(FREQUENCY, turned(loop))
+    assert margin == pytest.approx(straight, abs=0.01)
+    assert margin < 90
+
+
+def test_low_margin_is_read_low_and_a_leading_loop_fails():
+    loop = with_dominant_pole(50e6, 40e6, 1e15)
+    _, margin = measure.unity_and_margin(FREQUENCY, turned(loop))
+    assert 40 < margin < 60
+    with pytest.raises(ValueError, match="leads"):
+        measure.unity_and_margin(FREQUENCY, numpy.conj(loop) * numpy.exp(-0.5j * math.pi))
+
+
 def test_positive_feedback_and_no_crossover_fail():
     loop = with_dominant_pole(50e6, 150e6, 1e15)
     with pytest.raises(ValueError):
