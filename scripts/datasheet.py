@@ -1108,8 +1108,8 @@ def write_document(inputs, out):
     document.table(["Signal", "Condition", "Value"], [
         ["clk", "fast range (fast high)", "5 MHz, 100 ns hold window"],
         ["clk", "slow range (fast low)", "1 MHz, 500 ns hold window"],
-        ["rst_n", "low", "middle code held, search reset; low while vdd and clk come up and for two "
-                         "clocks after"],
+        ["rst_n", "low", "middle code held and search reset. Must be low while vdd and clk come up "
+                         "and for two clocks after"],
         ["ready", "after rst_n rises", "high at the 41st rising edge of clk (8.2 us fast, 41 us slow)"],
     ], widths=[10, 25, 45])
     row_table(document, lines_by["timing"], f"The trim logic's rows from the logic bench, the reset "
