@@ -164,33 +164,52 @@ def fit_loop(frequency, loop, low, high):
     f = frequency[band]
     measured = numpy.log(numpy.abs(loop[band])) + 1j * numpy.unwrap(numpy.angle(loop[band]))
 
+    # The poles enter as the denominator 1 + b1 s + b2 s^2 with
+    # b2 = share b1^2/4, so that share runs from 0 (one pole far off) to 1
+    # (a double pole). In the poles themselves the fit is singular where
+    # they meet, and a loop whose best fit is a double pole stalled short of it.
+    def poles(parameters):
+        unity, b1, share = math.exp(parameters[0]), math.exp(parameters[1]), 1 / (1 + math.exp(-parameters[2]))
+        root = b1 * math.sqrt(1 - share)
+        first = 2 / (b1 + root) / (2 * math.pi)
+        second = 2 / (b1 - root) / (2 * math.pi) if b1 - root > 1e-3 * b1 else first
+        return unity, first, second
+
     def error(parameters):
-        model = three_pole_gain(f, *numpy.exp(parameters))
+        s = 2j * math.pi * f
+        unity, b1, share = math.exp(parameters[0]), math.exp(parameters[1]), 1 / (1 + math.exp(-parameters[2]))
+        model = 2 * math.pi * unity / s / (1 + b1 * s + share * b1 * b1 / 4 * s * s)
         fitted = numpy.log(numpy.abs(model)) + 1j * numpy.unwrap(numpy.angle(model))
         # Phase is matched modulo a whole turn.
         offset = 2 * math.pi * round((measured.imag[0] - fitted.imag[0]) / (2 * math.pi))
         difference = measured - fitted - 1j * offset
         return numpy.concatenate([difference.real, difference.imag])
 
-    # Gauss-Newton with a numerical Jacobian in log parameters, from a
-    # start of the crossover and poles at 3 and 10 times it.
+    # Gauss-Newton with a numerical Jacobian, from the crossover and a double
+    # pole at five times it, with the poles near, apart and far apart; the
+    # start with the least error is kept.
     unity_guess, _ = unity_and_margin(frequency, loop)
-    parameters = numpy.log([unity_guess, 3 * unity_guess, 10 * unity_guess])
-    for _ in range(60):
-        residual = error(parameters)
-        jacobian = numpy.empty((len(residual), 3))
-        for column in range(3):
-            shifted = parameters.copy()
-            shifted[column] += 1e-6
-            jacobian[:, column] = (error(shifted) - residual) / 1e-6
-        step, *_ = numpy.linalg.lstsq(jacobian, -residual, rcond=None)
-        step = numpy.clip(step, -0.5, 0.5)
-        parameters = parameters + step
-        if numpy.max(numpy.abs(step)) < 1e-9:
-            break
-    unity, first, second = numpy.exp(parameters)
-    first, second = sorted((first, second))
-    residual = error(numpy.log([unity, first, second]))
+    best = None
+    for share in (0.95, 0.5, 0.05):
+        parameters = numpy.array([math.log(unity_guess), math.log(2 / (2 * math.pi * 5 * unity_guess)),
+                                  math.log(share / (1 - share))])
+        for _ in range(200):
+            residual = error(parameters)
+            jacobian = numpy.empty((len(residual), 3))
+            for column in range(3):
+                shifted = parameters.copy()
+                shifted[column] += 1e-7
+                jacobian[:, column] = (error(shifted) - residual) / 1e-7
+            step, *_ = numpy.linalg.lstsq(jacobian, -residual, rcond=None)
+            step = numpy.clip(step, -0.3, 0.3)
+            parameters = parameters + step
+            if numpy.max(numpy.abs(step)) < 1e-10:
+                break
+        cost = float(numpy.sum(error(parameters) ** 2))
+        if best is None or cost < best[0]:
+            best = (cost, parameters)
+    unity, first, second = poles(best[1])
+    residual = error(best[1])
     half = len(residual) // 2
     gain_db = float(numpy.max(numpy.abs(residual[:half])) * 20 / math.log(10))
     phase_deg = float(numpy.degrees(numpy.max(numpy.abs(residual[half:]))))

@@ -200,6 +200,30 @@ def test_fit_returns_the_poles_it_was_given_lower_first(poles):
     assert fitted[3] < 0.01 and fitted[4] < 0.05
 
 
+@pytest.mark.parametrize("poles", [(300e6, 300e6), (280e6, 330e6)])
+def test_fit_finds_poles_that_lie_together(poles):
+    loop = with_dominant_pole(40e6, *poles)
+    unity, _ = measure.unity_and_margin(FREQUENCY, loop)
+    fitted = measure.fit_loop(FREQUENCY, loop, unity / 10, 3 * unity)
+    assert fitted[0] == pytest.approx(40e6, rel=1e-3)
+    assert fitted[1] == pytest.approx(poles[0], rel=1e-2)
+    assert fitted[2] == pytest.approx(poles[1], rel=1e-2)
+    assert fitted[3] < 0.01 and fitted[4] < 0.05
+
+
+def test_fit_of_a_resonant_pair_ends_on_a_double_pole():
+    # Two poles as a complex pair (Q = 0.6) have no real-pole fit better
+    # than the double pole; a fit in the poles themselves stalls short of it.
+    s = 2j * math.pi * FREQUENCY
+    resonance = 2 * math.pi * 350e6
+    pair = 1 + s / (resonance * 0.6) + (s / resonance) ** 2
+    loop = with_dominant_pole(60e6, 1e15, 1e15) / pair
+    unity, _ = measure.unity_and_margin(FREQUENCY, loop)
+    fitted = measure.fit_loop(FREQUENCY, loop, unity / 10, 3 * unity)
+    assert fitted[1] == pytest.approx(fitted[2], rel=1e-2)
+    assert fitted[0] == pytest.approx(60e6, rel=2e-2)
+
+
 def test_fit_with_too_few_points_fails():
     loop = with_dominant_pole(40e6, 200e6, 600e6)
     with pytest.raises(ValueError):
