@@ -380,7 +380,7 @@ label("m3", 0.0, -81.5, "ctrl", port=False)
 pitch = 1.2
 columns = {-6: "ctrl", -5: "rbp", -4: "vbcm", -2: "outp", -1: "rtp", 0: "vcm",
            1: "rtn", 2: "outn", 4: "vbcm", 5: "rbn", 6: "ctrl"}
-clock = {-6: "phi2", -5: "phi1", -2: "phi2", -1: "phi1", 0: "phi1", 1: "phi2", 4: "phi1", 5: "phi2"}
+clock = {-6: "phi1", -5: "phi2", -2: "phi1", -1: "phi2", 0: "phi2", 1: "phi1", 4: "phi2", 5: "phi1"}
 track = {
     "ctrl":     -82.25,   "vcm":      -83.25,   "rb":       -84.25,   "out":      -85.25,
     "rt":       -86.25,   "phi1":     -90.75,   "phi1_b":   -91.75,   "phi2":     -92.75,
