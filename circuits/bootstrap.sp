@@ -9,14 +9,14 @@
 * under the kit minimum of 0.42 um.
 .param wf    = {w/4}
 .param wbig  = {max(0.42, w/5)}
-.param wchg  = {max(0.42, w)}
+.param wchg  = {max(0.42, 1.25*w)}
 .param wpull = {max(0.42, w/4)}
 .param af    = {wf*0.29}      pf    = {2*(wf + 0.29)}
 .param abig  = {wbig*0.29}    pbig  = {2*(wbig + 0.29)}
 .param achg  = {wchg*0.29}    pchg  = {2*(wchg + 0.29)}
 .param apull = {wpull*0.29}   ppull = {2*(wpull + 0.29)}
 
-* boost 1.43 V at ss_hot to 1.62 V at ff_cold_rc; capscale below 1 lowers
+* boost 1.43 V at ss_hot to 1.61 V at ff_cold_rc; capscale below 1 lowers
 * it for a switch whose far terminal can dip below the driven one
 .param cside = {sqrt(capscale*(6.4*w + 5.5))}
 
@@ -34,9 +34,13 @@ xcb    top   bot    sky130_fd_pr__cap_mim_m3_1  w={cside}  l={cside}
 * ---- Charge phase --------------------------------------------------------
 * The wells of xchg and xtop sit on the top plate, so no junction
 * forward-biases when it rises above vdd. The top plate must in turn stay
-* within 0.3 V of vdd, so xchg is as wide as the switch and holds it up
-* while the gate takes its charge at the closing edge.
-xchg   top   gate   vdd   top   sky130_fd_pr__pfet_01v8      w={wchg}   l=0.15  ad={achg}   as={achg}   pd={pchg}   ps={pchg}
+* within 0.3 V of vdd, so xchg is a quarter wider than the switch and holds
+* it up while the gate takes its charge at the closing edge.
+* xchg is 0.18 um long because it sits at zero gate-source voltage while the
+* switch is on. At 0.15 um it leaked 0.26 uA from the boosted plate into vdd
+* at fast devices and 125 C, which the flip switches drew from the OTA
+* outputs through the whole hold.
+xchg   top   gate   vdd   top   sky130_fd_pr__pfet_01v8      w={wchg}   l=0.18  ad={achg}   as={achg}   pd={pchg}   ps={pchg}
 * slow, so xchg refills the top plate as the bottom plate falls
 xbot   bot   phi_b  vss   vss   sky130_fd_pr__nfet_01v8      w=0.42     l=2     ad=0.1218   as=0.1218   pd=1.42     ps=1.42
 
