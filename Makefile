@@ -24,9 +24,10 @@ else
   $(error RANGE must be fast or slow, not '$(RANGE)')
 endif
 
-# ff_cold_rc is the fifth locked corner, taken only by the switch stress row.
-ifeq ($(filter $(CORNER),$(CORNERS) ff_cold_rc),)
-  $(error CORNER must be one of $(CORNERS) ff_cold_rc, not '$(CORNER)')
+# ff_cold_rc is the fifth locked corner, taken only by the switch stress row,
+# and ff_hot_low the crossing that the settling and model rows also hold.
+ifeq ($(filter $(CORNER),$(CORNERS) ff_cold_rc ff_hot_low),)
+  $(error CORNER must be one of $(CORNERS) ff_cold_rc ff_hot_low, not '$(CORNER)')
 endif
 
 SIM     = signoff sim signoff/overhold.toml
@@ -79,7 +80,7 @@ mc: build venv
 # benches/crossings.toml. Both runs go ahead and a miss in either fails.
 crossings: build venv layout
 	status=0; \
-	signoff sim benches/crossings.toml loop cmfb startup settling trimdac \
+	signoff sim benches/crossings.toml loop cmfb startup settling model trimdac \
 	  bootstrap_block clockgen_block comparator_block trim_logic_block \
 	  --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/main || status=1; \
 	signoff sim benches/crossings.toml comparator_block trimdac offset \
