@@ -307,14 +307,17 @@ range and steps of 0.5 to 0.8 mV in both ranges, rst_n released at 24 phases
 of the clock and asserted again at each clock edge of a search, with the
 final code, the 41 clock edges from the release to ready and every output
 checked. The reset test (benches/reset_tb.sv) counts outputs of trim_sar that
-are unknown after rst_n falls, with the clock running and stopped. Both read
-zero in CI, and the planted fault (the sign read inverted at the last bit)
+are unknown after rst_n falls, with the clock running and stopped, and its
+wake-up test starts trim_sar from each of the 8 state encodings with rst_n
+held high and counts the clocks at which ready is high while trim is high.
+All three read zero in CI, and the planted fault (the sign read inverted at the last bit)
 makes every search of the logic bench fail.
 
 flow/run.py takes trim_sar through the stock OpenROAD flow for sky130hd at
-5 MHz, with the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, 100 C)
+5 MHz, with the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C)
 Liberty and a 5 % derate, and reads the routed layout with OpenSTA one
-corner at a time. The table gives its figures in the CI run named in
+corner at a time. The fast corner is the fastest view of the kit's cells,
+so hold is repaired and judged there. The table gives its figures in the CI run named in
 section 2 (routed layout of the trim logic).
 
 | Figure | Slow | Fast |
@@ -323,6 +326,6 @@ section 2 (routed layout of the trim logic).
 | Hold slack, removal included | 0.168 ns | 0.109 ns |
 | Detailed-routing violations | 0 | |
 
-The logic closes up to a 4.5 ns clock (222 MHz) and misses at 4 ns
-(doc/flow.rst). The flow's own LVS is not run, because it fails as
+The logic closes at a 4 ns clock (250 MHz) and misses at 3 ns, and the
+periods between were not run (doc/flow.rst). The flow's own LVS is not run, because it fails as
 installed, so the routed logic has no LVS check here.
