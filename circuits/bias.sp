@@ -33,13 +33,13 @@ xp3    vbpc   vbpc   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=5    l=1    ad=1
 * pair's and the DAC's standing currents, which is where the CMFB settles.
 * Every device is its OTA twin's unit, repeated by mult as often as the
 * twin's fingers, because scaled copies were off by 8 %.
-xrp    rfold  vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=20   l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58  mult=6 m=6
+xrp    rfold  vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58  mult=12 m=12
 xrin   rfold  rb     rtail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58  mult=4 m=4
-xrtail rtail  vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=10   l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+xrtail rtail  vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=5    l=1    ad=1.45  as=1.45  pd=10.58 ps=10.58  mult=2 m=2
 xrd    rfold  vbdac  vss    vss  sky130_fd_pr__nfet_01v8      w=1.95 l=19   ad=0.57  as=0.57  pd=4.48  ps=4.48  mult=32 m=32  $ 32 DAC units, the folding node's load in trim
-xrpc   vbcm   vbpc   rfold  vdd  sky130_fd_pr__pfet_01v8_lvt  w=24   l=1    ad=6.96  as=6.96  pd=48.58 ps=48.58  mult=2 m=2
-xrnc   vbcm   vbnc   rsink  vss  sky130_fd_pr__nfet_01v8      w=12   l=0.5  ad=3.48  as=3.48  pd=24.58 ps=24.58
-xrsink rsink  vbcm   vss    vss  sky130_fd_pr__nfet_01v8      w=16   l=1    ad=4.64  as=4.64  pd=32.58 ps=32.58
+xrpc   vbcm   vbpc   rfold  vdd  sky130_fd_pr__pfet_01v8_lvt  w=12   l=1    ad=3.48  as=3.48  pd=24.58 ps=24.58  mult=4 m=4
+xrnc   vbcm   vbnc   rsink  vss  sky130_fd_pr__nfet_01v8      w=6    l=0.5  ad=1.74  as=1.74  pd=12.58 ps=12.58  mult=2 m=2
+xrsink rsink  vbcm   vss    vss  sky130_fd_pr__nfet_01v8      w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58  mult=2 m=2
 
 * ---- Trim step reference --------------------------------------------------
 * The pair repeats the OTA input unit in strings of four in series, four
