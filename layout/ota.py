@@ -371,20 +371,25 @@ label("m3", 0.0, -81.5, "ctrl", port=False)
 # The PMOS switch row repeats the NMOS row's order of nets, so each metal 1
 # column runs through both rows and joins the halves of its transmission
 # gates. Gates drop between the columns to the clock lines, which run as
-# complementary pairs across the whole cell.
+# complementary pairs across both switch groups and the output and input
+# trunks.
 
 # A 1.2 um pitch leaves metal 1 spacing between a column and a gate drop.
-# The clock lines run phi1, phi1_b, phi2, phi2_b from the top, so that an
-# NMOS gate's drop and the PMOS gate's rise at the same x end on different
-# lines and never meet.
+# The clock lines run phi2, phi1, phi1_b, phi2_b from the top, each pair
+# centred between the NMOS and PMOS gate heads, so that an NMOS gate's drop
+# is as long as the PMOS gate's rise beside it. ctrl floats in hold and a
+# femtofarad more from one clock of a pair than from the other moves the
+# output common mode by about 9 mV, so ctrl must couple alike to both.
+# The drop and the rise at one x end on different lines and never meet.
 pitch = 1.2
+CLOCK_END = 8.6
 columns = {-6: "ctrl", -5: "rbp", -4: "vbcm", -2: "outp", -1: "rtp", 0: "vcm",
            1: "rtn", 2: "outn", 4: "vbcm", 5: "rbn", 6: "ctrl"}
 clock = {-6: "phi1", -5: "phi2", -2: "phi1", -1: "phi2", 0: "phi2", 1: "phi1", 4: "phi2", 5: "phi1"}
 track = {
     "ctrl":     -82.25,   "vcm":      -83.25,   "rb":       -84.25,   "out":      -85.25,
-    "rt":       -86.25,   "phi1":     -90.75,   "phi1_b":   -91.75,   "phi2":     -92.75,
-    "phi2_b":   -93.75,   "ctrl_low": -99.75,   "vbcm":     -100.75,
+    "rt":       -86.25,   "phi2":     -91.47,   "phi1":     -92.22,   "phi1_b":   -92.92,
+    "phi2_b":   -93.67,   "ctrl_low": -99.75,   "vbcm":     -100.75,
 }
 s1_top, s2_top, switch_w = -87.5, -96.8, 0.84
 
@@ -407,9 +412,11 @@ for top_y, length, kind in ((s1_top, 0.15, "n"), (s2_top, 0.35, "p")):
             vwire("m1", x, track[name] - 0.16, top_y - switch_w - 0.5, 0.32)
         via1(x, track[name])
 
+# The clock lines stop short of the sense capacitors, so that none passes
+# under a ctrl plate, and their ports sit at the lines' left ends.
 for name in ("phi1", "phi1_b", "phi2", "phi2_b"):
-    hwire("m2", -EDGE, EDGE, track[name], 0.5)
-    label("m2", -EDGE + 0.2, track[name], name)
+    hwire("m2", -CLOCK_END, CLOCK_END, track[name], 0.5)
+    label("m2", -CLOCK_END + 0.2, track[name], name)
 
 # Columns, from the highest to the lowest track each one reaches
 reach = {"ctrl": ("ctrl", "ctrl_low"), "vbcm": (None, "vbcm"), "vcm": ("vcm", None),
