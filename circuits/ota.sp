@@ -7,7 +7,7 @@
 * standing current of 31.5 units on each folding node.
 *
 * Every finger is listed as drawn. A 20 um device and two 10 um fingers of
-* the kit's models differ by a few percent of current at the same bias, and
+* the kit's models differ by several percent of current at the same bias, and
 * the vbcm replica in the bias block repeats these same units.
 
 .include cmfb.sp

@@ -277,64 +277,298 @@ folder build/model_dev/all1, extracted core). The fast range now keeps the
 deck's 18 clocks, and only the slow range, where the ramp covers one clock,
 runs ten.
 
-19. Model settling time at ss_cold in the fast range
-----------------------------------------------------
+19. CMFB branch on the outputs in hold
+--------------------------------------
 
-The model follows the plan: a dominant pole and two non-dominant poles
-fitted to the loop bench's loop gain from a tenth of crossover to three
-times it, a tanh input stage between the slew rate and that loop, and the
-charge-sharing jump at the flip edge. Against the transistors (whole hold,
-extracted core) its settling time to 0.5 mV is within 5 % in the slow range
-at every corner, and within 8 % in the fast range at tt, ss_hot and ff_cold,
-but 21 % short at ss_cold in the fast range, against the specification's
-15 %. The runs are ``signoff sim signoff/overhold.toml model`` on the working
-tree of commit 220f370 (build/model_dev/all1 for the slow range, and
-build/model_dev/n18 for ss_cold and ss_hot in the fast range with the lead-in
-of section 18).
+The chip model fits a dominant pole and two non-dominant poles to the loop
+bench's loop gain from a tenth of crossover to three times it. At ss_cold in
+the fast range its settling time to 0.5 mV was 21.5 % short of the
+transistors' (14.34 ns against 18.25 ns, whole hold with the extracted core,
+``signoff sim signoff/overhold.toml model --corner ss_cold --at fast=1
+--samples 0`` on commit 28d4fdc, run folder
+build/h_cmfb/model_before_ss_cold_fast), against the specification's 15 %.
+Once below about 1 % of the step, the transistors' error decayed with a time
+constant of 3 to 4 ns that the fitted loop does not carry. Three attempts
+within the model were recorded first: a ten-clock lead-in (-23.6 %), the
+deck's 18 clocks (-21.5 %, section 18), and a pole-zero doublet added to the
+fit, which met the 20 mV step but left the full-scale step 12 to 28 % long at
+ss_cold. None was adopted, and the model keeps its form.
 
-At ss_cold the transistors' error, once below about 1 % of the step, decays
-with a time constant of 3 to 4 ns after the 20 mV step and after the
-full-scale one, while the slowest closed-loop pole of the fitted loop lies
-near 1.2 ns. The tail is in the loop bench's loop gain: the error response
-1/(1 + T) computed from the measured T, taken whole, falls to 8.0e-3 and
-3.2e-3 of the step at 11 and 15 ns, as the transistors' 20 mV step does
-(7.5e-3 and 3.2e-3), while that of the fitted T falls a hundred times
-further. It comes from a pole-zero doublet near 35 to 45 MHz that moves the
-loop gain by less than 0.7 dB and 4 degrees, which the fit with two
-non-dominant poles spreads over its band. The same tail appears with the
-schematic core (21 % short), so it is not a layout effect, and it is not
-the output swing (the unity-gain frequency drops by 3 % with the outputs
-held 0.5 V apart), the input common mode (0.9165 V instead of 0.9 V changed
-nothing) or the bias lines (10 pF on each changed nothing). In the loop
-bench, 1 uF on the CMFB control node or on each bias line left the doublet
-where it was (42.3 MHz zero, 44.9 MHz pole in a fit with one zero and three
-poles), so it lies in the differential path itself. It costs
-nothing at the end of the hold, where the settling rows read a few
-microvolts.
+The tail came from the CMFB. Its refresh capacitors were shared with the
+sense capacitors in the hold phase, so each output carried a 98 fF capacitor
+through two phi2 lvt transmission gates. At ss_cold these gates sit near
+threshold, about 31 kohm on the output side at 0.91 V and 10 kohm on the
+ctrl side at 0.80 V, and the branch of about 4 ns put a pole-zero pair at 39
+to 42 MHz, under the loop's 72 MHz crossover. The refresh capacitors now
+share charge with the sense capacitors in the track phase (phi1) and are
+refreshed from vcm and vbcm in the hold phase (phi2), so no switched branch
+loads the outputs in hold. The drawn core carries the same change in the
+clocks of its switch gates.
 
-Three attempts are recorded.
+The loop gain of the loop bench at ss_cold in the fast range was written out
+by a copy of the deck and fitted from a tenth of crossover to three times it
+(7.5 to 211 MHz), once with the model's three poles and once with one more
+zero-pole pair. The table below gives both fits before and after the change,
+on the extracted core. The runs are ``signoff sim`` of that copy on commit
+28d4fdc (build/h_cmfb/loop_before_ss_cold_fast) and on commit d570ce0
+(build/h_cmfb/loop_final_ss_cold_fast).
 
 .. list-table::
    :header-rows: 1
 
-   * - Attempt
-     - Model against transistors, fast range, ss_cold
-     - Run
-   * - Ten-clock lead-in, jump at the end of the charge sharing
-     - -23.6 %
-     - build/model_dev/all1
-   * - The deck's 18 clocks in the fast range (section 18)
-     - -21.5 %
-     - build/model_dev/n18
-   * - A pole-zero doublet added to the fit over the same band, the model's
-       equations integrated in Python on the same block figures, with the
-       doublet ahead of the input stage, behind the integrator or in the
-       feedback path
-     - 20 mV step within 3 % at every corner, but the full-scale step 12 to
-       28 % long at ss_cold, by where the doublet sits against the slewing
-       stage and by how the fit places it, and 30 % long at ss_cold in the
-       slow range, where the fit put a doublet at 1 MHz outside its band
-     - build/model_dev/n18 and all1, outside the bench
+   * - Loop gain, ss_cold, fast range
+     - Before
+     - After
+   * - Unity-gain frequency and phase margin
+     - 72.3 MHz, 76.4 deg
+     - 73.4 MHz, 74.4 deg
+   * - Residual of the three-pole fit, rms
+     - 0.195 dB, 1.15 deg
+     - 0.018 dB, 0.12 deg
+   * - Residual with one zero-pole pair, rms
+     - 0.018 dB, 0.11 deg
+     - 0.011 dB, 0.14 deg
+   * - Zero and pole of that pair
+     - 38.7 and 41.6 MHz
+     - 412 and 490 MHz
 
-The doublet fits are not robust enough to adopt, so the model keeps the
-plan's form. The model_fast row therefore stays in signoff/pending with its figure.
+Before the change the pair cut the residual tenfold. After it the three
+poles alone fit as closely as the fit with the pair did before, and the best
+pair lies above three times crossover, where it only shares out the
+non-dominant poles. No pole-zero pair remains under three times crossover.
+
+The model row is now met at every corner in both ranges. The table below
+gives the settling times to 0.5 mV of the transistors (whole hold, extracted
+core) and of the model, from ``signoff sim signoff/overhold.toml model cmfb
+startup loop --corner tt,ss_hot,ss_cold,ff_cold --at fast=1,0 --samples 0``
+on commit d570ce0 (build/h_cmfb/g1_corners).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fast range, transistors and model
+     - Fast range, error
+     - Slow range, transistors and model
+     - Slow range, error
+   * - tt
+     - 12.20 ns, 12.53 ns
+     - +2.7 %
+     - 51.38 ns, 50.96 ns
+     - -0.8 %
+   * - ss_hot
+     - 16.34 ns, 14.55 ns
+     - -10.9 %
+     - 62.18 ns, 62.76 ns
+     - +0.9 %
+   * - ss_cold
+     - 13.61 ns, 13.85 ns
+     - +1.8 %
+     - 61.27 ns, 59.46 ns
+     - -3.0 %
+   * - ff_cold
+     - 9.80 ns, 9.84 ns
+     - +0.4 %
+     - 44.03 ns, 43.56 ns
+     - -1.0 %
+
+The transistors at ss_hot in the fast range now settle in 16.3 ns instead of
+20.7 ns, and the model was 7.9 % short there before the change
+(build/h_cmfb/model_before_ss_hot_fast on commit 28d4fdc). The model
+bench's fit at that corner ended with poles at 218 and 591 MHz and a largest
+error of 0.65 dB and 4.1 deg, while two equal poles at 362 MHz fit the same
+loop gain within 0.08 dB (a fit of the bench's loop_gain.txt outside the
+bench), so part of the 10.9 % is probably the fit's.
+
+The same runs gave the loop's phase margin at 71.1 to 78.6 deg at every
+corner in both ranges, its unity-gain frequency at ss_hot at 52.5 MHz in the
+fast range and 16.7 MHz in the slow one, and the start-up common-mode error
+within 9.5 mV. The CMFB loop's margin was 86.7 to 88.2 deg at tt, ss_hot
+and ss_cold, and at ff_cold that bench printed none (section 22).
+
+The share gates now open at the end of the track phase, as the zero switch
+does, so their charge lands on the outputs there. The offset rows stay met.
+Six mismatch samples at tt in the fast range gave a trimmed offset of -0.23
+to +0.02 mV and an untrimmed one of -4.24 to +2.51 mV, and the run with the
+input tone a trimmed offset of -0.28 mV (``signoff sim signoff/overhold.toml offset --corner tt --at
+fast=1 --samples 6``, build/h_cmfb/g1_offset_tt), and the middle-code
+offset without mismatch was 3.4 uV at tt and 4.7 uV at ss_cold
+(build/h_cmfb/g1_offset_mid). All of these are on the extracted core at
+commit d570ce0.
+
+20. Common-mode replica against the drawn fingers
+-------------------------------------------------
+
+The CMFB holds its sense capacitors at vcm - vbcm, so the output common-mode
+error equals the distance between the sink gate voltage at which the OTA
+balances (ctrl) and vbcm, which comes from a replica of one OTA side in the
+bias block. In the clean-clone CI run of commit 2f66be8 that error was 9 to
+14 mV at the middle code at every corner and 16 to 18 mV at codes 0 and 63,
+against the 10 mV budget in section 4 of the Overhold architecture, while
+the first cut's worst was 4.6 mV.
+
+The term was found in a static copy of the hold phase whose bench path sets
+ctrl where the CMFB settles, so that no clock edge takes part (``signoff
+sim`` of a diagnostic deck, fast range, commit dba61f0, and the replica of
+commit 0230e9a in the last line). The table below gives its output
+common-mode error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - tt
+     - ss_cold
+     - Run
+   * - Schematic
+     - 1.25 mV
+     - 1.59 mV
+     - build/h_cmfb/cm_static_tt, build/h_cmfb/cm_static_sch
+   * - Extracted
+     - 11.9 mV
+     - 13.4 mV
+     - build/h_cmfb/cm_static_ext
+   * - Extracted, replica built from the drawn fingers
+     - 1.04 mV
+     - 1.27 mV
+     - build/h_cmfb/cm_static_ext_rep
+
+The drawn core splits each 20 um folding source into two 10 um fingers and
+each 10 um tail device into two 5 um fingers, and the kit's models, binned
+by width, give the fingers several percent of current more or less than
+the whole device at the same bias. LVS merges parallel fingers, so it matched,
+but the replica kept the schematic's 20 um and 10 um units. The replica's
+folding-source unit alone accounted for 5.2 mV at tt, its tail unit for
+another 5.2 mV, the sink for 0.7 mV and the cascodes for nothing
+(build/h_cmfb/cm_static_one_*). The DAC's standing current and the half
+element were not involved, since the replica's 32 units carry 0.19 uA each
+as the DAC's do, and both folding nodes carry 32 units at code 32 with the
+half element on.
+
+The OTA schematic now lists every finger as drawn, and the replica repeats
+those units: 10 um folding sources, 5 um tail fingers, 12 um PMOS cascodes,
+6 um NMOS cascodes and 8 um sinks. The static error of the schematic and of
+the extracted core then agree within 0.25 mV, and it is 0.3 to 2.2 mV at
+the four corners in both ranges (build/h_cmfb/cm_static_sch_fix and
+build/h_cmfb/cm_static_ext_fix).
+
+21. Clock coupling onto the CMFB control node
+---------------------------------------------
+
+With the replica mended, the settling bench still read -5.8 mV at tt in the
+fast range on the extracted core (build/h_cmfb/g5_first), against +1.8 mV
+on the schematic core (build/h_cmfb/inj_none, a copy of the settling deck).
+Since the change of section 19, ctrl floats in the hold phase, and a charge
+that reaches it between the share's opening and the hold moves the output
+common mode by that charge over the two sense capacitors (196 fF). The
+clock lines ran phi1, phi1_b, phi2, phi2_b from the top, so the PMOS gate
+rise of the ctrl-side share switch, beside the ctrl column, was 2.6 um longer
+than its NMOS drop, and all four lines passed under the sense capacitors'
+ctrl plates, the top one only at the plates' edge. The extraction gave ctrl
+1.11, 2.31, 1.52 and 1.99 fF to phi1, phi1_b, phi2 and phi2_b, and the four
+edges from the end of the track phase to the start of the hold left 1.3 fC
+on ctrl, about -6.7 mV.
+
+The lines now run phi2, phi1, phi1_b, phi2_b from the top, each pair centred
+between the NMOS and PMOS gate heads, so that a drop and a rise beside one
+column are equally long. They end 8.6 um from the axis, short of the sense
+capacitors, with their ports at their left ends. ctrl then couples 0.80,
+0.84, 0.18 and 0.34 fF to them. Nesting alone, with the lines still under
+the plates, gave +7.6 mV (build/h_cmfb/settling_cm_nested).
+
+The table below gives the output common-mode error of the whole hold with
+the extracted core at commit d570ce0. Code 32 is the settling bench
+(``signoff sim signoff/overhold.toml settling --corner
+tt,ss_hot,ss_cold,ff_cold --at fast=1,0 --samples 0``,
+build/h_cmfb/g5_settling), and codes 0 and 63 are the trim DAC bench with
+its six mismatch samples, the worst of both codes and all samples
+(build/h_cmfb/g5_trimdac_final).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 32, fast range
+     - Code 32, slow range
+     - Codes 0 and 63, fast range
+     - Codes 0 and 63, slow range
+   * - tt
+     - +0.42 mV
+     - +2.02 mV
+     - -3.13 to +5.72 mV
+     - -3.75 to +5.24 mV
+   * - ss_hot
+     - -0.13 mV
+     - +1.16 mV
+     - -2.07 to +6.86 mV
+     - -3.19 to +6.05 mV
+   * - ss_cold
+     - +2.67 mV
+     - +1.62 mV
+     - -2.86 to +5.83 mV
+     - -3.53 to +5.16 mV
+   * - ff_cold
+     - +1.86 mV
+     - +4.35 mV
+     - -3.53 to +5.27 mV
+     - -3.87 to +5.05 mV
+
+The rows cm_budget and cm_codes_budget hold these figures to that 10 mV
+budget.
+
+22. Common mode of the clocked copies at the default tolerance
+--------------------------------------------------------------
+
+The loop, CMFB, noise and start-up benches, and the drawn core's own loop
+bench, run their clocked copies at ngspice's default reltol of 1e-3. Since
+ctrl floats in the hold phase (section 19), the solver's error on its charge
+at the clock edges moves the clocked copies' output common mode by several
+mV from one cycle to the next at that tolerance. At ff_cold in the fast
+range a copy of the start-up deck, run for 40 clocks, read -9.5, -8.2, -9.9,
+-8.0, -1.5, +0.5 and -9.7 mV at every third clock from the 20th, where
+reltol=1e-4 settled at -2.6 mV and reltol=1e-5 at -3.1 mV
+(build/h_cmfb/startup_cm, build/h_cmfb/startup_cm_tol and
+build/h_cmfb/tol5_check, extracted core at commit d570ce0). With the
+default, the CMFB bench's clocked copy at ff_cold stood 13.2 mV (fast range)
+and 11.4 mV (slow range) from its static copy, over the bench's 10 mV, so it
+printed no margin and the rows cmfb_op, cmfb_pm_fast and cmfb_pm_slow fail
+there (build/h_cmfb/g1_corners). The drawn core's own loop bench (``signoff
+sim signoff/ota.toml ota_loop``) read 14.6, 14.3 and 10.7 mV in the fast
+range at tt, ss_cold and ff_cold and printed no margin there, so ota_loop_pm
+fails at those corners, while the whole hold's loop bench read at most 9.0
+mV on the same core (build/h_cmfb/ota_loop_default, build/pex/ota_loop).
+
+The fix is the settling bench's option, reltol=1e-4, in those benches, which
+do not set it yet. Copies of the loop, CMFB and start-up decks with it gave
+the figures in the table below at every corner in both ranges
+(build/h_cmfb/tol_check, build/h_cmfb/tol_check2 and
+build/h_cmfb/ota_loop_tol, extracted core at commit d570ce0). The margins
+moved by less than 0.01 deg, and each copy took about twice the CPU time of
+the bench. Gear integration at the default reltol held the start-up copy
+within 0.7 mV from cycle to cycle, at 15 % more time, but 1.3 mV from the
+figure at reltol=1e-5 (build/h_cmfb/startup_cm_gear).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, reltol=1e-4
+     - Worst over four corners and both ranges
+     - Limit
+   * - Loop bench operating point against the clocked hold
+     - 5.2 mV (ss_hot, fast range)
+     - 10 mV
+   * - CMFB bench operating point against the clocked hold
+     - 5.4 mV (ss_hot, fast range)
+     - 10 mV
+   * - CMFB loop phase margin
+     - 86.7 deg (ss_cold, slow range)
+     - at least 45 deg
+   * - Output common-mode error after start-up from either rail
+     - -3.5 mV (ss_cold, slow range)
+     - 25 mV
+   * - Drawn core alone, loop bench operating point
+     - 6.5 mV (ss_hot, fast range)
+     - 10 mV
+   * - Drawn core alone, loop phase margin
+     - 71.1 deg (ff_cold, fast range)
+     - at least 60 deg
