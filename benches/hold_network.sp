@@ -36,6 +36,11 @@ rinn    srcn    vinn     100
 vclk    clksrc  0        PULSE(0 {vdd} {tclk} 0.5n 0.5n {per/2-0.5n} {per} {nclk})
 rclk    clksrc  clk      100
 
+* ctrl floats in the hold phase, and at the default reltol of 1e-3 the
+* clocked copy's output common mode wandered by several mV from cycle to
+* cycle, so the operating-point check failed by chance.
+.options reltol=1e-4
+
 * ---- Shared bias ----------------------------------------------------------
 xbias   ibias fast vbn vbnc vbp vbpc vbcm vbdac vdd 0  bias
 

@@ -34,6 +34,10 @@ xlow    vinp vinn lowp lown vcm vbn vbnc vbp vbpc vbcm vbdac clk vdd 0  clocked_
 xhigh   vinp vinn highp highn vcm vbn vbnc vbp vbpc vbcm vbdac clk vdd 0  clocked_core
 .ic v(lowp)=0 v(lown)=0 v(highp)={vdd} v(highn)={vdd}
 
+* ctrl floats in the hold phase, and at the default reltol of 1e-3 the
+* output common mode wandered by several mV from cycle to cycle.
+.options reltol=1e-4
+
 .csparam tend = {tclk + nclk*per - 0.5n}
 .save v(lowp) v(lown) v(highp) v(highn) v(vcm)
 

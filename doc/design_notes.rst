@@ -212,10 +212,10 @@ fall; with none it rose only 0.1 ns after.
 As each bootstrapped switch opened and closed, the boost capacitor's top
 plate, which is also the well of the charge and top PMOS, fell 0.50 to
 0.55 V below vdd for about 0.6 ns and forward-biased the charge PMOS's
-junction. The charge PMOS is now as wide as the switch, the gate discharge
+junction. The charge PMOS was made as wide as the switch (now a quarter wider and 0.18 um long, section 23), the gate discharge
 waits for a slow internal copy of phi because phi_b rises about 0.1 ns before
 phi falls, the pg pull-up is stronger and the bottom-plate discharge is slow.
-The bootstrap bench gives at most 0.23 V (ss_cold).
+The bootstrap bench gives at most 0.24 V (ss_cold).
 
 15. Top-plate switch stress at ff_cold_rc
 -----------------------------------------
@@ -339,9 +339,10 @@ non-dominant poles. No pole-zero pair remains under three times crossover.
 
 The model row is now met at every corner in both ranges. The table below
 gives the settling times to 0.5 mV of the transistors (whole hold, extracted
-core) and of the model, from ``signoff sim signoff/overhold.toml model cmfb
-startup loop --corner tt,ss_hot,ss_cold,ff_cold --at fast=1,0 --samples 0``
-on commit d570ce0 (build/h_cmfb/g1_corners).
+core) and of the model, from ``signoff sim signoff/overhold.toml model
+--corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low --samples 0`` in each range on
+commit 9ef5843 (build/v1/model_fast and build/v1/model), which also carries
+the bootstrap change of section 23 and the fit of section 24.
 
 .. list-table::
    :header-rows: 1
@@ -352,39 +353,43 @@ on commit d570ce0 (build/h_cmfb/g1_corners).
      - Slow range, transistors and model
      - Slow range, error
    * - tt
-     - 12.20 ns, 12.53 ns
-     - +2.7 %
-     - 51.38 ns, 50.96 ns
-     - -0.8 %
+     - 12.32 ns, 12.74 ns
+     - +3.4 %
+     - 51.45 ns, 51.14 ns
+     - -0.6 %
    * - ss_hot
-     - 16.34 ns, 14.55 ns
-     - -10.9 %
-     - 62.18 ns, 62.76 ns
-     - +0.9 %
+     - 16.41 ns, 16.82 ns
+     - +2.5 %
+     - 62.65 ns, 62.94 ns
+     - +0.5 %
    * - ss_cold
-     - 13.61 ns, 13.85 ns
-     - +1.8 %
-     - 61.27 ns, 59.46 ns
-     - -3.0 %
+     - 13.79 ns, 14.11 ns
+     - +2.3 %
+     - 61.15 ns, 59.64 ns
+     - -2.5 %
    * - ff_cold
-     - 9.80 ns, 9.84 ns
-     - +0.4 %
-     - 44.03 ns, 43.56 ns
-     - -1.0 %
+     - 9.83 ns, 9.86 ns
+     - +0.3 %
+     - 44.16 ns, 43.54 ns
+     - -1.4 %
+   * - ff_hot_low
+     - 11.75 ns, 12.04 ns
+     - +2.5 %
+     - 45.41 ns, 46.69 ns
+     - +2.8 %
 
-The transistors at ss_hot in the fast range now settle in 16.3 ns instead of
-20.7 ns, and the model was 7.9 % short there before the change
-(build/h_cmfb/model_before_ss_hot_fast on commit 28d4fdc). The model
-bench's fit at that corner ended with poles at 218 and 591 MHz and a largest
-error of 0.65 dB and 4.1 deg, while two equal poles at 362 MHz fit the same
-loop gain within 0.08 dB (a fit of the bench's loop_gain.txt outside the
-bench), so part of the 10.9 % is probably the fit's.
+The transistors at ss_hot in the fast range now settle in 16.4 ns instead of
+20.7 ns. On commit d570ce0, before the fit of section 24, the model was
+10.9 % short there (build/h_cmfb/g1_corners), because its fit had stopped
+at poles of 218 and 591 MHz where two equal poles at 362 MHz fit the same
+loop gain within 0.08 dB.
 
 The same runs gave the loop's phase margin at 71.1 to 78.6 deg at every
 corner in both ranges, its unity-gain frequency at ss_hot at 52.5 MHz in the
 fast range and 16.7 MHz in the slow one, and the start-up common-mode error
 within 9.5 mV. The CMFB loop's margin was 86.7 to 88.2 deg at tt, ss_hot
-and ss_cold, and at ff_cold that bench printed none (section 22).
+and ss_cold, and at ff_cold that bench printed none at the default tolerance
+(section 22).
 
 The share gates now open at the end of the track phase, as the zero switch
 does, so their charge lands on the outputs there. The offset rows stay met.
@@ -538,8 +543,15 @@ range at tt, ss_cold and ff_cold and printed no margin there, so ota_loop_pm
 fails at those corners, while the whole hold's loop bench read at most 9.0
 mV on the same core (build/h_cmfb/ota_loop_default, build/pex/ota_loop).
 
-The fix is the settling bench's option, reltol=1e-4, in those benches, which
-do not set it yet. Copies of the loop, CMFB and start-up decks with it gave
+The fix is the settling bench's option, reltol=1e-4, which hold_network.sp
+(and so the loop, CMFB, noise and drawn core's loop benches) and the
+start-up deck now set. At ff_cold in the fast range the loop, CMFB and noise
+benches then read 3.3, 3.6 and 3.3 mV of operating-point error, against
+12.2, 8.9 and 12.2 mV at the default, and the start-up bench -2.7 mV against
+-7.3 mV (``signoff sim signoff/overhold.toml loop cmfb startup noise``,
+build/v2/default at commit e991052 and build/v2/tight with the option
+added), for 31 % more CPU time
+over the four runs. Copies of the loop, CMFB and start-up decks with it gave
 the figures in the table below at every corner in both ranges
 (build/h_cmfb/tol_check, build/h_cmfb/tol_check2 and
 build/h_cmfb/ota_loop_tol, extracted core at commit d570ce0). The margins
@@ -572,3 +584,109 @@ figure at reltol=1e-5 (build/h_cmfb/startup_cm_gear).
    * - Drawn core alone, loop phase margin
      - 71.1 deg (ff_cold, fast range)
      - at least 60 deg
+
+23. Held value creeping at fast devices and 125 C
+-------------------------------------------------
+
+At fast devices, 1.7 V and 125 C with low resistance and capacitance
+(ff_hot_low), the held output kept rising after the hold. On the circuits of
+commit dba61f0 the settling bench read 0.279 mV in the slow range and
+0.201 mV in the fast range, and the model's settling time was 80 % short in
+the slow range and 32 % long in the fast range (``signoff sim
+benches/crossings.toml settling model``, run folders build/g6/ff_hot_low_slow
+and build/h_tail/base/ff_hot_low_fast, extracted core). The schematic core
+gave the same 0.27 mV, so the layout was not the cause. Every device of the
+output stage stayed in saturation through the hold, and neither a reltol of
+1e-5 nor a pinned trim DAC bias changed the figure.
+
+The boosted gate of each flip switch fell by up to 0.73 V over the 2.45 us
+hold. The charge PMOS, 20 um wide and 0.15 um long, sits at zero
+gate-source voltage with 0.75 V across it while the switch is on, and at
+fast devices and 125 C it leaked 0.26 uA from the boost capacitor's top
+plate into vdd (0.1 nA at tt). The boost capacitor's bottom plate sits on
+the OTA output through xref, so the output supplied that current, and the
+closed-loop output impedance, about 5 kohm in the slow range, turned its
+decay into the creep. In the loop bench the leak pinned the flip gates at
+low frequency, so the boost capacitors loaded the outputs below about
+1 MHz and the loop gain carried a lead doublet. 1 uF on the flip gates
+removed it, while 1 uF on the CMFB control node, the bias lines, the tail or
+the trim DAC's source nodes changed nothing (schematic core). The same leak
+put the loop bench's static copy 24 and 26 mV from the clocked one at
+ff_hot_low, so no phase margin was printed there.
+
+The charge PMOS is now 0.18 um long and a quarter wider than the switch. Its
+leakage at fast devices and 125 C is about 6.5 nA, and the worst top-plate
+dip of the bootstrap bench rose from 0.221 to 0.241 V (ss_cold). An hvt
+device reached 0.298 V and a 0.25 um one 0.323 V, so neither is used.
+Lengthening the charge PMOS of the two flip switches alone removed the
+creep (0.0025 mV, schematic core), which places the cause there. After the
+change the settling bench reads 0.0020 mV in the slow range and 0.0045 mV
+in the fast range at ff_hot_low (build/h_tail/after/ff_hot_low_slow and
+build/h_tail/after/ff_hot_low_fast, extracted core, commit a8f9df6), and
+that crossing is now a corner of signoff/overhold.toml for the settling
+and model rows in both ranges.
+
+24. Model fit stopped short of a double pole
+--------------------------------------------
+
+With the creep of section 23 removed, the model's settling time at
+ff_hot_low in the fast range was still 16.9 % long (11.78 ns against
+13.78 ns, build/h_tail/after/ff_hot_low_fast, extracted core). The model's
+overshoot peaked at 0.54 mV and the transistors' at 0.46 mV, either side of
+the 0.5 mV band, so the last entry into the band came a whole overshoot
+later in the model. The fit had ended at poles of 279 and 439 MHz. A scan
+of the fit's error over both poles, on the same loop_gain.txt, put its least
+value at two equal poles of 353 MHz with a lower error, and a start from
+other poles ended at 212 and 564 MHz, where the model was 31 % long. The
+Gauss-Newton fit ran in the logarithms of the two poles, whose derivatives
+become equal where the poles meet, so it stalled on a loop whose best real
+fit is a double pole. The same fault left the model 10.9 % short at ss_hot
+in the fast range (section 19).
+
+The fit now takes the two poles as one factor 1 + b1 s + b2 s^2, with b2
+between zero and b1^2/4, from three starts, and keeps the start with the
+least error. On the loop gains of the runs above its largest error fell
+from 0.38 to 0.20 dB and from 1.56 to 0.55 deg at ff_hot_low, and the model
+came within 3.4 % of the transistors at every corner and at ff_hot_low in
+both ranges (section 19). tests/test_model_measure.py holds a loop with a
+complex pole pair, on which the earlier fit fails.
+
+25. Trim logic stuck in trim after waking without reset
+-------------------------------------------------------
+
+trim_sar's SETTLE and DONE states never cleared trim, zero or strobe, and
+DONE had no exit. With rst_n held high and the flops waking in SETTLE with
+trim set, ready rose after two clocks while the hold stayed in trim. The
+search states also never cleared ready, an empty trial bit looped the search
+for ever, and synthesis had recoded the state register one-hot, which left
+58 of 64 wake-up states without an exit. Every state now drives every
+output, SETTLE and DONE hold trim, zero and strobe low, an empty trial bit
+ends the search, and the state register keeps its binary encoding through
+synthesis. A wake-up test starts trim_sar from each of the 8 encodings with
+rst_n high and counts the clocks with ready and trim both high: 715 on the
+RTL before the change, 0 after (``python3 benches/logic.py``, RTL in
+Icarus). The routed netlist now holds three state flops.
+
+26. Hold judged at the wrong fast view
+--------------------------------------
+
+The flow's fast corner took ff_100C_1v95, but at 1.95 V the cold view is
+faster (dfrtp_1 clock-to-q 0.176 against 0.188 ns), and OpenSTA on the
+routed layout of commit 28d4fdc read 0.0916 ns of hold slack there against
+the 0.1089 ns reported, under the flow's 0.1 ns hold margin. The fast
+corner now uses ff_n40C_1v95, so hold is repaired and judged there, and the
+routed layout of commit 4f4e733 gives 0.160 ns (doc/flow.rst).
+
+27. Phase margin a turn off
+---------------------------
+
+The phase-margin measurement unwrapped the loop gain's phase from the lowest
+frequency, and the loop bench's operating-point network turns the phase a
+whole turn between 1 and 100 kHz when its corner meets the loop's dominant
+pole. With 12 uA of bias current at ff_cold in the fast range it read 432
+degrees for a true 72 (a direct ngspice run of the loop deck), and a true 30
+degrees would have read 390 and passed. The margin is now read from the
+phase at crossover wrapped into one turn, a loop that leads there gets no
+figure, and the loop bench sweeps from 10 Hz, where the network leaves the
+loop gain at its DC value. The model bench's own margin reads the phase the
+same way.

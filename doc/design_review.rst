@@ -223,13 +223,11 @@ D5).
        linear settling with a continuous slope, and the output jumps by
        the charge sharing measured on the transistors, at the time where
        it ends. A 20 mV step checks the linear part.
-     - Runs in CI: the model_fast and model_slow rows at every corner,
-       with the 20 mV step's error printed beside them. The slow range
-       is within 5 %. The fast range misses at ss_cold (21.5 % short),
-       where a pole-zero doublet near 40 MHz in the loop gain gives the
-       transistors a slow tail that the fit with two non-dominant poles
-       does not carry (design notes, section 19), and the row stays in
-       signoff/pending.
+     - Runs in CI: the model_fast and model_slow rows at every corner and
+       model_hot_low at ff, 1.7 V, 125 C, with the 20 mV step's error
+       printed beside them. The fast range missed at ss_cold until the
+       CMFB branch of G1 was taken out of the hold (design notes, section
+       19).
    * - D3
      - high
      - A row on +0.5 or on the magnitude of the half-step ratio passes a
@@ -259,3 +257,122 @@ D5).
        every corner in both ranges). The coupling of each clock net to inp
        and inn, and to outp and outn, was read from the extracted netlist
        and is equal to the 0.01 aF that Magic prints.
+
+3. Review of the drawn core, the model, the logic and the flow
+--------------------------------------------------------------
+
+The landed design, with the drawn core in both configurations, the chip
+model, the trim logic with its flow and the datasheet, was reviewed by
+reading its netlists, RTL, layout script and documents, with diagnostic runs
+in a copy of the project and cases that the benches left out. The table
+gives each finding with its fix and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1
+     - high
+     - In hold each output carried a 98 fF CMFB refresh capacitor through
+       two phi2 lvt transmission gates, about 31 and 10 kohm at ss_cold, a
+       branch of about 4 ns that put a pole-zero pair at 39 to 42 MHz under
+       the loop's 72 MHz crossover. It left a 3 to 4 ns settling tail and
+       the model's 21.5 % miss at ss_cold in the fast range.
+     - The refresh capacitors share charge in track and are refreshed in
+       hold, so no switched branch loads the outputs in hold, and the core
+       is redrawn to match. ctrl then floats in hold, so the clock lines
+       are nested to couple alike onto it, and the benches with clocked
+       copies run at reltol 1e-4 (design notes, sections 19, 21 and 22).
+     - Runs in CI: model_fast and model_slow at every corner, cmfb_pm,
+       cmfb_op, loop_op, startup and cm_error rows. The loop bench at
+       ss_cold was fitted with and without a zero-pole pair before and
+       after (design notes, section 19): the pair moved from 39 and 42 MHz
+       to 412 and 490 MHz, above three times crossover.
+   * - G2
+     - medium
+     - trim_sar's SETTLE and DONE never cleared trim, zero or strobe, and
+       DONE had no exit, so flops that woke in SETTLE with trim set and
+       rst_n high raised ready after two clocks while the hold stayed in
+       trim. Synthesis had also recoded the state register one-hot, which
+       left 58 wake-up encodings without an exit.
+     - Every state drives every output, SETTLE and DONE hold trim, zero
+       and strobe low, an empty trial bit ends the search, and the state
+       register keeps its binary encoding through synthesis. The pin table
+       requires rst_n low while vdd and clk come up.
+     - Runs in CI: the logic_wake row (the wake-up test starts from each of
+       the 8 encodings with rst_n high and counts clocks with ready and
+       trim both high, 0), with known-answer tests on two faulty copies of
+       trim_sar in tests/test_logic.py (715 and 1536 clocks).
+   * - G3
+     - medium
+     - The flow's fast corner was ff_100C_1v95, but ff_n40C_1v95 is faster
+       (dfrtp_1 clock-to-q 0.176 against 0.188 ns). There the routed
+       layout's hold slack was 0.0916 ns, under the flow's 0.1 ns margin.
+     - The fast corner uses ff_n40C_1v95 and the flow repairs hold there.
+     - Runs in CI: the five flow rows. doc/flow.rst gives the views and
+       the figures.
+   * - G4
+     - low
+     - The datasheet's loop-gain plot came from the model bench's
+       four-clock loop deck, and the README's status column said 'on the
+       schematic' for rows that simulated the extracted core, the model and
+       the routed logic.
+     - The loop bench writes its loop gain and the plot is drawn from it.
+       The README's table names the netlist of each row.
+     - The datasheet and README tables regenerated from the clean-clone CI
+       run, with known-answer tests of both generators in
+       tests/test_datasheet.py and tests/test_results_table.py.
+   * - G5
+     - medium
+     - The output common-mode error was 9 to 14 mV at the middle code and
+       16 to 18 mV at codes 0 and 63, against the plan's 10 mV budget.
+     - The vbcm replica repeated the schematic's 20 um and 10 um units
+       while the drawn core splits them into 10 um and 5 um fingers, which
+       the kit's width-binned models give several percent more or less
+       current. ota.sp lists every finger as drawn and the replica repeats
+       those units (design notes, section 20).
+     - Runs in CI: the cm_budget (code 32) and cm_codes_budget (codes 0
+       and 63, six mismatch samples) rows at the 10 mV budget, every
+       corner, both ranges.
+   * - G6
+     - medium
+     - At ff, 1.7 V, 125 C with low resistance and capacitance the held
+       output crept after the hold: 0.279 mV of settling error in the slow
+       range and 0.20 mV in the fast range, and the model's settling time
+       80 % short in the slow range.
+     - The charge PMOS of the bootstrap cell leaked the flip switches'
+       boost from the OTA outputs through the hold. It is now 0.18 um long
+       and a quarter wider than the switch (design notes, section 23).
+     - Runs in CI: that crossing is a corner of signoff/overhold.toml, held
+       by the settling_hot_low and model_hot_low rows in both ranges.
+   * - G7
+     - medium
+     - The phase margin was unwrapped from the lowest frequency, where the
+       loop bench's operating-point network turns the phase. At 12 uA of
+       bias at ff_cold it read 432 degrees for a true 72, and a true 30
+       degrees would have read 390 and passed.
+     - The margin is read from the phase at crossover wrapped into one
+       turn, and a loop that leads there gets no figure. The loop bench
+       sweeps from 10 Hz, where its network leaves the loop gain at its DC
+       value, and says in a comment that the network still turns the phase
+       a whole turn between 1 and 100 kHz. The model bench's own margin
+       reads the phase the same way.
+     - Runs in CI: known-answer tests in tests/test_measure.py and
+       tests/test_model_measure.py (a loop turned a whole turn at low
+       frequency, with a true margin of 72 and of 31 degrees, and a loop
+       that leads at crossover), and the loop, cmfb and ota_loop rows.
+   * - G8
+     - low
+     - On a clean clone ``make datasheet`` after ``make test`` stopped,
+       because it named its run from the README's results table, which
+       names an earlier run.
+     - The datasheet names its run from the checkout (commit, and the date
+       of the sign-off run) and refuses a run older than that commit.
+     - Run once on the clean clone of the CI run, right after make test,
+       with no option (README, section 2), and known-answer tests of the
+       run's name in tests/test_datasheet.py.
