@@ -9,7 +9,7 @@
 
 .param per  = {200n*fast + 1u*(1-fast)}
 .param tclk = 100n
-.param nclk = 16
+.param nclk = 12
 
 .include hold_network.sp
 
@@ -25,11 +25,16 @@ iinjn   0       inpb     DC 0 AC 0 180
 +     v(outpb) v(outnb) v(toppb) v(topnb) v(inpb) v(innb) v(xotab.ctrl)
 +     i(vbrkp) i(vbrkn)
 
-.csparam tmax = {per/100}
+* Twelve clocks at a 25th of a clock settle the clocked copy to within
+* 5 mV of its static twin at the four corners, as sixteen at a 100th did, at
+* two thirds of the time. The run goes a 50th of a clock past the read, so
+* the read never falls at its last point.
+.csparam tmax  = {per/25}
+.csparam tstop = {tclk + nclk*per + per/50}
 
 .control
 * ---- Settled operating point of the clocked copy --------------------------
-tran 0.2n $&tsettle 0 $&tmax
+tran 0.2n $&tstop 0 $&tmax
 .endc
 
 * ---- Static copy against it -----------------------------------------------

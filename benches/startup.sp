@@ -7,7 +7,7 @@
 
 .param per   = {200n*fast + 1u*(1-fast)}
 .param tclk  = 100n
-.param nclk  = 20
+.param nclk  = 14
 
 .include clocked_core.sp
 
@@ -38,13 +38,14 @@ xhigh   vinp vinn highp highn vcm vbn vbnc vbp vbpc vbcm vbdac clk vdd 0  clocke
 * output common mode wandered by several mV from cycle to cycle.
 .options reltol=1e-4
 
-.csparam tend = {tclk + nclk*per - 0.5n}
+.csparam tend  = {tclk + nclk*per - 0.5n}
+.csparam tstop = {tclk + nclk*per + per/50}
 .save v(lowp) v(lown) v(highp) v(highn) v(vcm)
 
 .csparam tmax = {per/100}
 
 .control
-tran 0.2n $&tend 0 $&tmax
+tran 0.2n $&tstop 0 $&tmax
 let cm_low = (v(lowp) + v(lown))/2 - v(vcm)
 let cm_high = (v(highp) + v(highn))/2 - v(vcm)
 meas tran cm_low_end find cm_low at=$&tend

@@ -585,6 +585,22 @@ figure at reltol=1e-5 (build/h_cmfb/startup_cm_gear).
      - 71.1 deg (ff_cold, fast range)
      - at least 60 deg
 
+The tighter tolerance doubled the CPU time of those benches, and with the
+crossing of section 23 it took the clean-clone CI run of commit 67cc709 to
+39 minutes on eight cores (2341 s for make test), over the 30 minutes that
+CI may take. The clocked copies of the loop, CMFB and noise benches now run
+twelve clocks instead of sixteen at a step limit of a 25th of a clock
+instead of a 100th, and the start-up bench fourteen clocks instead of
+twenty. Each run now goes a 50th of a clock past the point that it reads,
+because at the slow range's 40 ns step limit the loop bench's last point
+fell short of its read and the run failed. At every corner in both ranges
+the operating-point error of the loop, CMFB and noise benches is then at
+most 5.1 mV, that of the drawn core's own loop bench at most 6.3 mV, and
+the start-up bench's common-mode error within 3.6 mV, and every margin
+moved by less than 0.05 deg (``signoff sim`` of those benches on commit
+67cc709 with the change, build/v3f, build/v3s, build/v3of and build/v3os,
+extracted core).
+
 23. Held value creeping at fast devices and 125 C
 -------------------------------------------------
 
