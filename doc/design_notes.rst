@@ -706,3 +706,56 @@ phase at crossover wrapped into one turn, a loop that leads there gets no
 figure, and the loop bench sweeps from 10 Hz, where the network leaves the
 loop gain at its DC value. The model bench's own margin reads the phase the
 same way.
+
+28. CI over its time at the XSPICE time-step tolerance
+------------------------------------------------------
+
+The clean-clone CI run of commit cdc76e1 took 2269 s for make test and 283
+CPU-minutes, over the 30 minutes that CI may take on eight cores, on a
+machine about a fifth slower than that of the earlier runs. The logs of
+every bench that includes the whole hold (hold, settling, offset,
+offset_mid, SFDR, and the model bench's settling deck) said "Reducing trtol
+to 1 for xspice 'A' devices": the trim logic's bridges and co-simulation
+are XSPICE devices, and with any of them in a circuit ngspice cuts the
+truncation-error tolerance of every transistor by seven, so these benches,
+about two thirds of CI's CPU time, took twice the time points of the
+benches without the logic. ngspice keeps the default of 7 when the
+variable xtrtol is set, and benches/harness.sp now sets it.
+
+Each bench at one corner, on commit cdc76e1 with and without the change, run
+side by side in separate folders (``signoff sim``, extracted core):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 25 20
+
+   * - Bench and corner
+     - trtol 1
+     - xtrtol 7
+     - Time points
+   * - offset, tt, fast, sample 1 / 2 / tone
+     - -0.1998 / 0.0106 / -0.2793 mV trimmed, -4.2360 / -4.1943 mV untrimmed, 106 s
+     - -0.2099 / 0.0149 / -0.2794 mV trimmed, -4.2063 / -4.1768 mV untrimmed, 49 s
+     - 12582 to 5797
+   * - settling, ss_hot, fast
+     - 0.0014 mV, CM -0.122 mV, 99 s
+     - 0.0016 mV, CM -0.100 mV, 57 s
+     - 12981 to 7738
+   * - settling, ff_hot_low, slow
+     - 0.0019 mV, gain error -0.0772 %, 103 s
+     - 0.0020 mV, gain error -0.0772 %, 66 s
+     -
+   * - hold, ss_hot, fast
+     - 0.0022 mV, 206 s
+     - 0.0022 mV, 141 s
+     -
+   * - SFDR, ss_hot, fast
+     - 76.718 dB, 429 s
+     - 76.719 dB, 269 s
+     - 53689 to 28392
+
+The offset bench runs at the default reltol of 1e-3, and its held offsets
+moved by up to 30 uV untrimmed and 10 uV trimmed, against limits of 12 mV
+and 1 mV; the benches at reltol 1e-4 moved by under 0.3 uV. The run
+folders are build/x under the project and under a checkout of commit
+cdc76e1 beside it.
