@@ -12,6 +12,7 @@
 .param nclk = 12
 
 .include hold_network.sp
+.include hold_clocked.sp
 
 * ---- Copy b's OTA inputs follow the top plates ------------------------------
 vlinkp  toppb   innb     0

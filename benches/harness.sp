@@ -7,16 +7,6 @@
 
 .include ../circuits/overhold.sp
 
-* ---- Time-step control ----------------------------------------------------
-* The trim logic's bridges and co-simulation are XSPICE 'A' devices, and with
-* any of them in a circuit ngspice drops trtol from its default of 7 to 1 for
-* the whole circuit, which cuts every transistor's truncation-error step.
-* xtrtol keeps the default, as in every bench without the logic; the held
-* values then stay within a few uV of trtol 1 (design notes, section 28).
-.control
-set xtrtol=7
-.endc
-
 * ---- Supply and references ------------------------------------------------
 vsup    vdd     0        PWL(0 0 {tramp} {vdd})
 vbsup   bsup    0        {vdd}

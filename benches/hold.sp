@@ -37,6 +37,10 @@ vsrcn   srcn    0  PWL(0 0.9 {tin1} 0.9 {tin1+0.5n} {0.9+fs} {tin2} {0.9+fs} {ti
 .csparam tmax = {per/100}
 
 .control
+* The trim logic's XSPICE devices would drop trtol from 7 to 1 for the whole
+* circuit; at 7 the settling error moved by at most 0.3 uV at the four
+* corners, in two thirds of the time (design notes, section 28).
+set xtrtol=7
 tran 0.2n $&tstop 0 $&tmax
 let vdiff = v(voutp) - v(voutn)
 let switch_vgs_v = vecmax(v(stress))

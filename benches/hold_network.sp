@@ -1,16 +1,16 @@
 * ==========================================================================
-* hold_network.sp          Clocked and static hold-phase copies
+* hold_network.sp          Static hold-phase copy and its shared bias
 * ==========================================================================
 *
-* Copy a runs clocked at the middle code and gives the settled operating
-* point. Copy b is held in the hold phase for AC and noise runs. Its summing
+* Copy b is held in the hold phase for AC and noise runs. Its summing
 * nodes, CMFB control node and boosted flip gates have no DC path, so each
 * gets a bench-only 10 Mohm path, open above 100 kHz. A 1 Tohm path would be
 * overruled by ngspice's gmin (1e-12 S across every junction), and at 125 C
 * by the off switches' leakage of a few tenths of a nA. The including deck
-* sets per, tclk and nclk, and breaks copy b between its top plates (toppb,
-* topnb) and its OTA inputs (inpb, innb). The leaf cells are included for
-* the drawn core's own configuration, which supplies only the OTA.
+* breaks copy b between its top plates (toppb, topnb) and its OTA inputs
+* (inpb, innb), and includes hold_clocked.sp after this file where it needs
+* the clocked copy a. The leaf cells are included for the drawn core's own
+* configuration, which supplies only the OTA.
 
 .include clocked_core.sp
 .include ../circuits/bias.sp
@@ -33,19 +33,16 @@ vsrcp   srcp    0        DC 0.9 AC 0
 vsrcn   srcn    0        0.9
 rinp    srcp    vinp     100
 rinn    srcn    vinn     100
-vclk    clksrc  0        PULSE(0 {vdd} {tclk} 0.5n 0.5n {per/2-0.5n} {per} {nclk})
-rclk    clksrc  clk      100
 
 * ctrl floats in the hold phase, and at the default reltol of 1e-3 the
 * clocked copy's output common mode wandered by several mV from cycle to
-* cycle, so the operating-point check failed by chance.
+* cycle, so the operating-point check failed by chance. The trim DAC deck,
+* without the clocked copy, keeps the same tolerance for its operating
+* points.
 .options reltol=1e-4
 
 * ---- Shared bias ----------------------------------------------------------
 xbias   ibias fast vbn vbnc vbp vbpc vbcm vbdac vdd 0  bias
-
-* ---- Copy a, clocked ------------------------------------------------------
-xa      vinp vinn outpa outna vcm vbn vbnc vbp vbpc vbcm vbdac clk vdd 0  clocked_core
 
 * ---- Copy b, held in the hold phase ---------------------------------------
 xsmpb   vinp vinn toppb topnb outpb outnb vcm 0 vdd 0 vdd

@@ -12,6 +12,7 @@
 .param nclk = 12
 
 .include hold_network.sp
+.include hold_clocked.sp
 
 * ---- Break -----------------------------------------------------------------
 vbrkp   toppb   innb     DC 0 AC 1

@@ -11,6 +11,7 @@
 .param cs   = 1.5p
 
 .include hold_network.sp
+.include hold_clocked.sp
 
 * ---- Copy b's OTA inputs follow the top plates ------------------------------
 vlinkp  toppb   innb     0

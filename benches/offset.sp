@@ -45,6 +45,10 @@ bsrcn   srcn    0  V = {vicm} - {tone}*{fs}*sin(2*pi*{fin}*(time - {tclk}))*u(ti
 .csparam tmax = {per/25}
 
 .control
+* trtol stays at the 1 that the trim logic's XSPICE devices set. At 7 the
+* switch stress at ss_cold read up to 56 mV higher and a trimmed offset
+* 88 uV off, where trtol 1 agreed with a run at reltol 1e-4 to 11 uV and
+* 5 mV (design notes, section 28).
 tran 0.2n $&tfinal 0 $&tmax
 let vdiff = v(voutp) - v(voutn)
 let switch_vgs_v = vecmax(v(stress))

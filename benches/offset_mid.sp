@@ -27,6 +27,10 @@ vsrcn   srcn    0  0.9
 .csparam tmax = {per/100}
 
 .control
+* The trim logic's XSPICE devices would drop trtol from 7 to 1 for the whole
+* circuit; at 7 the held offset moved by at most 2.3 uV at the four corners
+* (design notes, section 28).
+set xtrtol=7
 tran 0.2n $&tfinal 0 $&tmax
 let vdiff = v(voutp) - v(voutn)
 meas tran held find vdiff at=$&tread

@@ -40,6 +40,9 @@ vsrcn   srcn    0  PWL(0 {vicm} {tin0} {vicm} {tin0+0.5n} {vicm-small} {tin1} {v
 .csparam tmax = {per/100}
 
 .control
+* trtol stays at the 1 that the trim logic's XSPICE devices set: at 7 the
+* transistors' settling time to 0.5 mV, which the model bench reads from
+* this deck, came out up to 2.6 ns longer (design notes, section 28).
 tran 0.2n $&tstop 0 $&tmax
 
 * settling against the held value

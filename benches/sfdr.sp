@@ -31,6 +31,12 @@ vsrcn   srcn    0  SIN(0.9 {amp} {fin} 0 0 180)
 .save v(voutp) v(voutn)
 
 .control
+* The trim logic's XSPICE devices would drop trtol from 7 to 1 for the whole
+* circuit. At 7 the SFDR at ss_hot, the lowest, moved by 0.001 dB in three
+* fifths of the time, while the corners above 90 dB, where spurs of a few uV
+* stand at the simulation's own error, moved by up to 4.3 dB (design notes,
+* section 28).
+set xtrtol=7
 * A failed run must not leave an old record for the script to read.
 shell rm -f sfdr_samples.txt
 * A 4 ns step limit moved the SFDR at ss_hot by 0.06 dB against 2 ns.

@@ -42,7 +42,7 @@ xhigh   vinp vinn highp highn vcm vbn vbnc vbp vbpc vbcm vbdac clk vdd 0  clocke
 .csparam tstop = {tclk + nclk*per + per/50}
 .save v(lowp) v(lown) v(highp) v(highn) v(vcm)
 
-.csparam tmax = {per/100}
+.csparam tmax = {per/25}
 
 .control
 tran 0.2n $&tstop 0 $&tmax

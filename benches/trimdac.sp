@@ -9,10 +9,12 @@
 * Codes 31, 32 and 33 and the half element at code 32 give the half-step
 * and major-carry ratios, which need no feedback factor.
 
-.param per  = {200n*fast + 1u*(1-fast)}
-.param tclk = 100n
-.param nclk = 16
-
+* The deck leaves out the clocked copy, whose operating point it never
+* reads: with that copy each operating point needed gmin stepping and the
+* run took six times as long, and without mismatch the printed figures are
+* the same to the last digit (design notes, section 28). With mismatch the
+* draws that the clocked copy took now fall to the static copy, so each
+* fixed-seed sample differs from the one drawn with that copy present.
 .include hold_network.sp
 
 * ---- Copy b's OTA inputs follow the top plates ------------------------------

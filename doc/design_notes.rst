@@ -707,55 +707,81 @@ figure, and the loop bench sweeps from 10 Hz, where the network leaves the
 loop gain at its DC value. The model bench's own margin reads the phase the
 same way.
 
-28. CI over its time at the XSPICE time-step tolerance
-------------------------------------------------------
+28. CI over its time, and the XSPICE time-step tolerance
+--------------------------------------------------------
 
 The clean-clone CI run of commit cdc76e1 took 2269 s for make test and 283
-CPU-minutes, over the 30 minutes that CI may take on eight cores, on a
-machine about a fifth slower than that of the earlier runs. The logs of
-every bench that includes the whole hold (hold, settling, offset,
-offset_mid, SFDR, and the model bench's settling deck) said "Reducing trtol
-to 1 for xspice 'A' devices": the trim logic's bridges and co-simulation
-are XSPICE devices, and with any of them in a circuit ngspice cuts the
-truncation-error tolerance of every transistor by seven, so these benches,
-about two thirds of CI's CPU time, took twice the time points of the
-benches without the logic. ngspice keeps the default of 7 when the
-variable xtrtol is set, and benches/harness.sp now sets it.
+CPU-minutes, over the 30 minutes that CI may take on eight cores; the same
+commit had taken 1884 s the day before. On this machine the same ngspice
+run took 39 s at one time of the day and 60 s at another, alone, so the
+machine's speed moves by half and every figure of time here is of one run.
 
-Each bench at one corner, on commit cdc76e1 with and without the change, run
-side by side in separate folders (``signoff sim``, extracted core):
+**trtol.** The logs of every bench that includes the whole hold (hold,
+settling, offset, offset_mid, SFDR, and the model bench's settling deck)
+said "Reducing trtol to 1 for xspice 'A' devices": the trim logic's bridges
+and co-simulation are XSPICE devices, and with any of them in a circuit
+ngspice cuts the truncation-error tolerance of every transistor by seven
+unless the variable xtrtol is set. Those benches are about two thirds of
+CI's CPU time. Commit ddfa1ce set xtrtol=7 for all of them, and its
+clean-clone CI run, against that of cdc76e1 with trtol 1 (values.csv of
+both runs, extracted core), took 240 CPU-minutes and 2017 s, and moved:
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 25 25 20
+   :widths: 40 60
 
-   * - Bench and corner
-     - trtol 1
-     - xtrtol 7
-     - Time points
-   * - offset, tt, fast, sample 1 / 2 / tone
-     - -0.1998 / 0.0106 / -0.2793 mV trimmed, -4.2360 / -4.1943 mV untrimmed, 106 s
-     - -0.2099 / 0.0149 / -0.2794 mV trimmed, -4.2063 / -4.1768 mV untrimmed, 49 s
-     - 12582 to 5797
-   * - settling, ss_hot, fast
-     - 0.0014 mV, CM -0.122 mV, 99 s
-     - 0.0016 mV, CM -0.100 mV, 57 s
-     - 12981 to 7738
-   * - settling, ff_hot_low, slow
-     - 0.0019 mV, gain error -0.0772 %, 103 s
-     - 0.0020 mV, gain error -0.0772 %, 66 s
-     -
-   * - hold, ss_hot, fast
-     - 0.0022 mV, 206 s
-     - 0.0022 mV, 141 s
-     -
-   * - SFDR, ss_hot, fast
-     - 76.718 dB, 429 s
-     - 76.719 dB, 269 s
-     - 53689 to 28392
+   * - Row
+     - Largest change, trtol 1 to 7
+   * - hold, settling (held value)
+     - 0.3 uV and 1.4 uV
+   * - offset_middle
+     - 2.3 uV
+   * - sfdr
+     - 0.001 dB at ss_hot, the lowest; 4.3 dB at ss_cold, 91.8 to 96.0 dB,
+       where spurs of a few uV stand at the simulation's own error
+   * - offset trimmed, untrimmed
+     - 96 uV and 119 uV; the tone case landed one trim step the other way
+       (-0.306 to 0.305 mV at ss_hot)
+   * - trim_switch_vgs
+     - higher in every one of the 48 runs, by 16 to 62 mV
+   * - model_fast, model_slow, model_hot_low
+     - the transistors' settling time at ff_hot_low in the fast range rose
+       from 11.74 to 14.39 ns, and the row failed at -16.6 %
 
-The offset bench runs at the default reltol of 1e-3, and its held offsets
-moved by up to 30 uV untrimmed and 10 uV trimmed, against limits of 12 mV
-and 1 mV; the benches at reltol 1e-4 moved by under 0.3 uV. The run
-folders are build/x under the project and under a checkout of commit
-cdc76e1 beside it.
+At ss_cold in the fast range, mismatch samples 1 and 2 and the tone case,
+a run at xtrtol 7 and reltol 1e-4 gave held offsets within 11 uV and switch
+stress within 5 mV of trtol 1 at reltol 1e-3, so trtol 1 is the accurate
+one there (``signoff sim`` run folders build/x/off_sc_x7r4 and
+build/x/off_sc_x3, the latter at xtrtol 3, which still read the stress
+15 mV high). The settling deck, whose waveform the model bench reads for
+the transistors' settling time, and the offset deck, whose stress peak and
+offsets moved, keep trtol 1. The hold, SFDR and middle-code offset decks,
+which read held values at reltol 1e-4 or a held offset, set xtrtol=7.
+
+**Trim DAC deck.** Every operating point of the trim DAC deck went through
+gmin stepping because of the clocked copy of the loop, CMFB and noise
+benches, which that deck never reads. The clocked copy now sits in
+benches/hold_clocked.sp, which those three decks include, and the trim DAC
+deck runs in about 5 s instead of 20 to 30 s. Without mismatch its figures
+are the same to the last printed digit at tt in the fast range
+(build/x/trimdac_tt0). With mismatch the draws that the clocked copy took
+fall to the static copy, so its six fixed-seed samples are new ones.
+
+**Start-up deck.** Its step limit is now a 25th of a clock instead of a
+100th; at tt and ss_cold in both ranges its common-mode errors moved by at
+most 0.1 mV against 25 mV (build/x/startup_tt, build/x/startup_ss_cold).
+Eight clocks instead of twelve in the clocked copies of the loop and CMFB
+benches were tried and left: their operating-point error rose from 3.4 to
+5.0 mV to 8.4 to 8.5 mV against the 10 mV of their rows
+(build/x/loop_sc_n8, build/x/cmfb_tt_n8).
+
+**Order of the rows.** signoff started the runs in the order of the rows,
+and in the run of ddfa1ce the crossing's model and settling runs, the
+longest of the project's own rows, started last and ran alone for the last
+three minutes. They and the tone case now come first among the project's
+own rows.
+
+Every run folder named here is under build/x of the project, at the
+working tree of commit ddfa1ce with the change, or of a checkout of
+cdc76e1 beside it, each a ``signoff sim`` run of one bench at one corner
+on the extracted core.
