@@ -785,3 +785,14 @@ Every run folder named here is under build/x of the project, at the
 working tree of commit ddfa1ce with the change, or of a checkout of
 cdc76e1 beside it, each a ``signoff sim`` run of one bench at one corner
 on the extracted core.
+
+In the clean-clone CI run of commit 0689252, with these changes, every row
+read by the settling, offset and model benches gave the same worst figure
+as the run of cdc76e1, the start-up rows moved by at most 0.15 mV and the
+operating-point rows by at most 0.55 mV. The trim DAC rows, on their new
+samples, moved: the worst trim step from 0.674 to 0.672 mV, the common
+mode at codes 0 and 63 from 6.86 to 5.21 mV, and the major carry from
+0.239 to 0.248 against its 0.25, which is the thinnest margin of any row
+and rests on a sigma from six samples. make test took 2217 s and 278
+CPU-minutes, still over the 30 minutes, and the offset runs alone took
+about 117 of those minutes at this machine's speed that day.
