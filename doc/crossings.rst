@@ -67,6 +67,16 @@ crossing. The settling rows come closest at ff_hot_low, where the fast
 devices are hot and at 1.7 V and the loop is slowest (unity-gain frequency
 57 MHz in the fast range against 72 MHz at ss_cold).
 
+The settling errors at ff_hot_low below, 0.20 and 0.28 mV, were the held
+value creeping after the hold through the bootstrap cell's charge PMOS, not
+slow settling. The cell was mended after this run (design notes, section
+23), and ff_hot_low is now a corner of signoff/overhold.toml, where the
+settling_hot_low and model_hot_low rows hold it in CI: 0.0043 and 0.0019 mV
+of settling error and model errors of 2.2 and 2.8 % in the fast and slow
+ranges in the clean-clone CI run of commit 0689252 (extracted core). The
+other figures below are of commit 50a9b82 and were not run again on the
+later circuits.
+
 .. list-table::
    :header-rows: 1
 

@@ -373,6 +373,7 @@ gives each finding with its fix and what covers it now.
        names an earlier run.
      - The datasheet names its run from the checkout (commit, and the date
        of the sign-off run) and refuses a run older than that commit.
-     - Run once on the clean clone of the CI run, right after make test,
-       with no option (README, section 2), and known-answer tests of the
-       run's name in tests/test_datasheet.py.
+     - Run on the clean clone of the CI run of commit 0689252, right after
+       make test, with no option: it wrote doc/datasheet.rst and its plots
+       from that run (README, section 2). Known-answer tests of the run's
+       name in tests/test_datasheet.py.
