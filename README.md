@@ -125,7 +125,10 @@ around .ci/run), of which `make test` took 2217 s, with 278 CPU-minutes of
 user time: over the 30 minutes that CI may take. On this machine the same
 ngspice run took 39 s at one time of the day and 60 s at another, and the
 clean-clone CI run of commit cdc76e1 took 1884 s for make test on one day
-and 2269 s on the next (design notes, section 28). The hold's sign-off
+and 2269 s on the next (design notes, section 28). A second clean-clone CI
+run, of commit 2af4f2d, which changes only documents, gave the same verdicts
+and the same figure in every row an hour later, in 43 minutes 50 s with 323
+CPU-minutes for the same work. The hold's sign-off
 spent 2099 s on its rows and 99 s on its three planted faults, and the
 core's own ran beside it. Each ngspice run is single-threaded, and the
 times below are the wall time of each run, read from the times of its run
