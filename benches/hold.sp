@@ -34,7 +34,12 @@ vsrcn   srcn    0  PWL(0 0.9 {tin1} 0.9 {tin1+0.5n} {0.9+fs} {tin2} {0.9+fs} {ti
 .csparam tstop  = {tstop}
 .save v(voutp) v(voutn) v(ready) v(vdd) v(stress)
 
-.csparam tmax = {per/100}
+* The held values are read at the ends of hold phases, not at a crossing,
+* so a 25th of a clock serves: against a 100th, the settling error moved
+* from 2.2 to 2.6 uV at ss_hot and from 0.2 to 0.4 uV at tt, and the switch
+* stress by at most 1 mV, with a fifth fewer time points (design notes,
+* section 28).
+.csparam tmax = {per/25}
 
 .control
 * The trim logic's XSPICE devices would drop trtol from 7 to 1 for the whole
