@@ -849,3 +849,13 @@ would leave the offset runs about 55 against the 117 that they took in the
 CI run of 0689252 at the accuracy that this section shows they need. So
 CI stays over 30 minutes on eight cores on this machine, and the CI time
 stands in signoff/pending with its best figure.
+
+The clean-clone CI run of commit 71c5891, with the hold deck at a 25th of
+a clock, gave SIGNOFF PASS on both configurations with the same figure in
+every row of values.csv as the run of 0689252 except the hold deck's: its
+settling error moved by at most 0.8 uV (0.7 to 1.5 uV at ff_cold) and its
+switch stress by at most 0.9 mV. It took 62 minutes 23 s (make test
+3742 s, 468 CPU-minutes), with every bench about 1.7 times slower than in
+the run of 0689252 (offset runs 239 s against 135 s on average, the same
+simulations), so on this machine the time of a CI run is set as much by
+the hour as by the benches.
