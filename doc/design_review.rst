@@ -373,7 +373,7 @@ gives each finding with its fix and what covers it now.
        names an earlier run.
      - The datasheet names its run from the checkout (commit, and the date
        of the sign-off run) and refuses a run older than that commit.
-     - Run on the clean clone of the CI run of commit 0689252, right after
-       make test, with no option: it wrote doc/datasheet.rst and its plots
-       from that run (README, section 2). Known-answer tests of the run's
+     - Run on the clean clones of the CI runs of commits 0689252 and
+       71c5891, right after make test, with no option: each time it wrote
+       doc/datasheet.rst and its plots from that run (README, section 2). Known-answer tests of the run's
        name in tests/test_datasheet.py.

@@ -94,18 +94,20 @@ The table below was generated from `signoff run` of signoff/overhold.toml and si
 <!-- results end -->
 
 That `signoff run` was the one of the clean-clone CI run (.ci/run, make
-test) of commit 0689252 on 2026-12-26, with an empty HOME. Its verdicts were
+test) of commit 71c5891 on 2026-12-26, with an empty HOME. Its verdicts were
 SIGNOFF PASS for signoff/overhold.toml (58 of 58 rows, and all three planted
 faults caught) and SIGNOFF PASS for signoff/ota.toml (DRC, LVS, extraction,
-both rows and the planted layout fault), with signoff/pending empty. Right
-after make test, `make datasheet` with no option wrote doc/datasheet.rst and
-its plots from that run on the same clone. `signoff run --release` on both
-configurations of the same clone after CI (run folders build/release/overhold
-and build/release/ota there, 38 minutes) gave SIGNOFF PASS for
-signoff/overhold.toml (58 of 58 rows, 3 of 3 faults) and SIGNOFF PASS for
-signoff/ota.toml, both with their release bars. Those runs found no shared
-lock beside the clone and compared none; `signoff lock` in the project's own
-checkout gave LOCK PASS for both locked files.
+both rows and the planted layout fault), with the ci_time row, which
+signoff does not judge, as the only row of signoff/pending (section 4).
+Right after make test, `make datasheet` with no option wrote
+doc/datasheet.rst and its plots from that run on the same clone. `signoff
+run --release` on both configurations of the same clone after CI (run
+folders build/release/overhold and build/release/ota there, 43 minutes
+35 s) gave SIGNOFF PASS for signoff/overhold.toml (58 of 58 rows, 3 of 3
+faults) and SIGNOFF PASS for signoff/ota.toml, both with their release
+bars and every figure the same as in the CI run. Those runs found no shared
+lock beside the clone and compared none; `signoff lock` in the project's
+own checkout gave LOCK PASS for both locked files.
 
 The noise row is a stretch goal of the specification and is missed in that
 run: 248 uV at ss_hot in the fast range against 150 uV (174 uV at best); the
