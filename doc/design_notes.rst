@@ -797,22 +797,22 @@ and rests on a sigma from six samples. make test took 2217 s and 278
 CPU-minutes, still over the 30 minutes, and the offset runs alone took
 about 117 of those minutes at this machine's speed that day.
 
-**Fourth attempt.** Three further levers were measured on single runs of
-the CI run of commit 2af4f2d, each rerun by hand from its run folder with
-one change (ngspice 45, one thread):
+**Fourth attempt.** Three further levers were measured on single runs
+(ngspice 45, one thread): run folders of the CI run of commit 2af4f2d,
+each rerun by hand with one change, and ``signoff sim`` runs where named:
 
 - ngspice's device bypass (``option bypass=1``), which skips a transistor's
   evaluation while its terminal voltages move less than the tolerances,
   took 31 % off the offset run at tt in the fast range, mismatch sample 1
-  (132 s against 192 s alone). But the untrimmed offset, read while the
+  (132 s against 192 s, the two run side by side). But the untrimmed offset, read while the
   held value still creeps by tens of microvolts a clock after power-up,
   read -4.353 mV against -4.236 mV, where a run at reltol 1e-4 without
-  bypass gave -4.225 mV: bypass let the creep run 117 uV further, ten
-  times the error of the deck as it stands. It is not used.
+  bypass gave -4.225 mV: bypass let the creep run 117 uV further, more
+  than ten times the 11 uV error of the deck as it stands. It is not used.
 - The loop, CMFB and noise decks carry the static copy b through the
   clocked copy's transient, where it only sits at its operating point.
   Without it the transient of the loop deck at tt in the fast range took
-  55 s instead of 131 s. ngspice can rebuild a circuit with another
+  55 s instead of 131 s, the two run side by side. ngspice can rebuild a circuit with another
   parameter (``alterparam`` and ``reset``), so the copies were put under
   ``.if (stage == 1)`` and ``.if (stage == 2)``; but with any ``.if`` in a
   deck ngspice evaluates the kit's parameters in the order of the files,

@@ -375,5 +375,5 @@ gives each finding with its fix and what covers it now.
        of the sign-off run) and refuses a run older than that commit.
      - Run on the clean clones of the CI runs of commits 0689252 and
        71c5891, right after make test, with no option: each time it wrote
-       doc/datasheet.rst and its plots from that run (README, section 2). Known-answer tests of the run's
-       name in tests/test_datasheet.py.
+       doc/datasheet.rst and its plots from that run (README, section 2).
+       Known-answer tests of the run's name in tests/test_datasheet.py.
