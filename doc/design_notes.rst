@@ -802,26 +802,27 @@ about 117 of those minutes at this machine's speed that day.
 each rerun by hand with one change, and ``signoff sim`` runs where named:
 
 - ngspice's device bypass (``option bypass=1``), which skips a transistor's
-  evaluation while its terminal voltages move less than the tolerances,
-  took 31 % off the offset run at tt in the fast range, mismatch sample 1
-  (132 s against 192 s, the two run side by side). But the untrimmed offset, read while the
-  held value still creeps by tens of microvolts a clock after power-up,
-  read -4.353 mV against -4.236 mV, where a run at reltol 1e-4 without
-  bypass gave -4.225 mV: bypass let the creep run 117 uV further, more
-  than ten times the 11 uV error of the deck as it stands. It is not used.
-- The loop, CMFB and noise decks carry the static copy b through the
-  clocked copy's transient, where it only sits at its operating point.
-  Without it the transient of the loop deck at tt in the fast range took
-  55 s instead of 131 s, the two run side by side. ngspice can rebuild a circuit with another
-  parameter (``alterparam`` and ``reset``), so the copies were put under
-  ``.if (stage == 1)`` and ``.if (stage == 2)``; but with any ``.if`` in a
-  deck ngspice evaluates the kit's parameters in the order of the files,
-  and the capacitor models of the header that signoff writes use
+  evaluation while its terminal voltages move less than the tolerances, took
+  31 % off the offset run at tt in the fast range, mismatch sample 1 (132 s
+  against 192 s, the two run side by side). But the untrimmed offset, read
+  while the held value still creeps by tens of microvolts a clock after
+  power-up, read -4.353 mV against -4.236 mV, where a run at reltol 1e-4
+  without bypass gave -4.225 mV: bypass let the creep run 117 uV further,
+  more than ten times the 11 uV error of the deck as it stands. It is not
+  used.
+- The loop, CMFB and noise decks carry the static copy b through the clocked
+  copy's transient, where it only sits at its operating point. Without it
+  the transient of the loop deck at tt in the fast range took 55 s instead
+  of 131 s, the two run side by side. ngspice can rebuild a circuit with
+  another parameter (``alterparam`` and ``reset``), so the copies were put
+  under ``.if (stage == 1)`` and ``.if (stage == 2)``; but with any ``.if``
+  in a deck ngspice evaluates the kit's parameters in the order of the
+  files, and the capacitor models of the header that signoff writes use
   parameters that a later file defines, so the run stopped on 45 undefined
   parameters, even with a constant condition. The split would need each of
   these decks run as two decks by a command bench, as the model bench runs
-  its own; by the wall times of the CI run of 0689252 it would save about
-  30 of the 278 CPU-minutes (loop, CMFB, noise, the core's ota_loop and the
+  its own; by the wall times of the CI run of 0689252 it would save about 30
+  of the 278 CPU-minutes (loop, CMFB, noise, the core's ota_loop and the
   model bench's loop deck). It is not done.
 - The step limit of the hold deck went from a 100th to a 25th of a clock:
   it reads held values at the ends of hold phases, and at ss_hot and tt the
@@ -829,8 +830,8 @@ each rerun by hand with one change, and ``signoff sim`` runs where named:
   switch stress by at most 1 mV, with 22 % fewer time points. This is
   kept. The same change in the settling deck moved the transistors'
   settling time that the model bench reads from that deck's waveform by
-  0.13 ns (11.74 to 11.61 ns at ff_hot_low, 13.79 to 13.68 ns at ss_cold,
-  fast range), because the last entry into the band is interpolated
+  0.12 to 0.13 ns (11.74 to 11.61 ns at ff_hot_low, 13.79 to 13.68 ns at
+  ss_cold, fast range), because the last entry into the band is interpolated
   between time points up to a 25th of a clock apart; the settling deck
   keeps a 100th (``signoff sim`` run folders build/x/t25_model_ff_hot_low,
   build/x/t25_model_ss_cold and build/x/t25_settling_ff_cold_rc).
