@@ -377,3 +377,9 @@ gives each finding with its fix and what covers it now.
        71c5891, right after make test, with no option: each time it wrote
        doc/datasheet.rst and its plots from that run (README, section 2).
        Known-answer tests of the run's name in tests/test_datasheet.py.
+   * - G9
+     - medium
+     - rst_n two clocks after a 200 ns ramp: trim DAC still starting,
+       offset -1.20 mV (ff, 125 C, fast).
+     - rst_n rises at least 1.53 us after vdd and ibias start.
+     - Not in CI; benches ramp over 1 us.

@@ -1108,8 +1108,12 @@ def write_document(inputs, out):
     document.table(["Signal", "Condition", "Value"], [
         ["clk", "fast range (fast high)", "5 MHz, 100 ns hold window"],
         ["clk", "slow range (fast low)", "1 MHz, 500 ns hold window"],
-        ["rst_n", "low", "middle code held and search reset. Must be low while vdd and clk come up "
-                         "and for two clocks after"],
+        ["rst_n", "low", "Middle code held and search reset. Must be low while vdd, ibias and clk "
+                         "come up, and rise at least two clocks after they are up and at least 1.53 us "
+                         "after vdd and ibias start to rise. Rising two clocks after a faster supply "
+                         "ramp fails, because the trim DAC's reference is still starting: at ff and "
+                         "125 C in the fast range the search then ends outside ±1 mV for untrimmed "
+                         "offsets near 16 codes."],
         ["ready", "after rst_n rises", "high at the 41st rising edge of clk (8.2 us fast, 41 us slow)"],
     ], widths=[10, 25, 45])
     row_table(document, lines_by["timing"], f"The trim logic's rows from the logic bench, the reset "

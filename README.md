@@ -238,7 +238,7 @@ The top-level subcircuit is `overhold` in circuits/overhold.sp.
 | vcm | in | 0.9 V common-mode reference |
 | ibias | in | 10 uA bias current, sunk by the IP |
 | clk | in | 5 MHz (fast) or 1 MHz (slow), high while tracking |
-| rst_n | in | low holds the middle code, and must be low while vdd and clk come up and for at least two clocks after; its rising edge starts the trim search |
+| rst_n | in | low holds the middle code, and must be low while vdd, ibias and clk come up, until two clocks after they are up and 1.53 us after vdd and ibias start to rise (datasheet, section 6); its rising edge starts the trim search |
 | fast | in | static range select, high for 5 MS/s |
 | ready | out | high once the trim search has ended |
 | vdd, vss | supply | 1.7 to 1.9 V |
