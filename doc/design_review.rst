@@ -379,7 +379,7 @@ gives each finding with its fix and what covers it now.
        Known-answer tests of the run's name in tests/test_datasheet.py.
    * - G9
      - medium
-     - rst_n two clocks after a 200 ns ramp: trim DAC still starting,
-       offset -1.20 mV (ff, 125 C, fast).
-     - rst_n rises at least 1.53 us after vdd and ibias start.
+     - rst_n two clocks after a 200 ns ramp, trim DAC starting: offset
+       outside ±1 mV (ff, 125 C, fast; extracted core).
+     - rst_n rises at least 1.53 us after power-up starts.
      - Not in CI; benches ramp over 1 us.
